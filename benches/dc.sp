@@ -1,0 +1,21 @@
+dolquietref operating point, filter active
+.include $ROOT/benches/harness.spice
+.include $ROOT/circuits/dolquietref.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xpins vdd 0 en trim0 trim1 trim2 ref_pins
+vbyp byp_level 0 0
+xbyp byp_level byp vddd 0 byp_drive
+xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
+xload vout 0 gate_load
+
+.control
+op
+echo "vout_v = $&v(vout)"
+echo "vbg_v = $&v(xdut.xref.vbg)"
+echo "byp_v = $&v(byp)"
+let idd_op_ua = -i(vdd)*1e6
+echo "idd_op_ua = $&idd_op_ua"
+.endc
+.end

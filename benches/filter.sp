@@ -1,0 +1,27 @@
+dolquietref filter response from core output to output
+.include $ROOT/benches/harness.spice
+.include $ROOT/circuits/dolquietref.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xpins vdd 0 en trim0 trim1 trim2 ref_pins
+vbyp byp_level 0 0
+xbyp byp_level byp vddd 0 byp_drive
+xdut vdd 0 en byp trim0 trim1 trim2 vout amp top rout vout x x dolquietref_split
+xload vout 0 gate_load
+
+* signal into the core loop, ammeter from filter resistor to vout
+vinj top amp dc 0 ac 1
+vsense rout vout dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "byp_v = $&v(byp)"
+ac dec 20 10 1meg
+let i_out = i(vsense)
+let vbg = v(xdut.vbg)
+wrdata filter.txt vbg v(vout) i_out
+.endc
+.end

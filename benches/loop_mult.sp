@@ -1,0 +1,32 @@
+dolquietref multiplier loop gain at vout, filter active
+.include $ROOT/benches/harness.spice
+.include $ROOT/circuits/dolquietref.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xpins vdd 0 en trim0 trim1 trim2 ref_pins
+vbyp byp_level 0 0
+xbyp byp_level byp vddd 0 byp_drive
+xdut vdd 0 en byp trim0 trim1 trim2 vout top top vout iout x x dolquietref_split
+xload vout 0 gate_load
+
+* tian probe, ota4 out+ to vout
+vprobe vout iout dc 0 ac 0
+iprobe 0 vout dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+echo "byp_v = $&v(byp)"
+alter @vprobe[acmag] = 1
+ac dec 20 1 100meg
+let v_forward = v(vout)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 1 100meg
+let i_return = -i(vprobe)
+let v_forward = ac1.v_forward
+wrdata loop_mult.txt v_forward i_return
+.endc
+.end

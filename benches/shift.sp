@@ -1,0 +1,27 @@
+dolquietref output shift between bypass closed and filter active
+.include $ROOT/benches/harness.spice
+.include $ROOT/circuits/dolquietref.spice
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+xpins vdd 0 en trim0 trim1 trim2 ref_pins
+vbyp byp_level 0 {vdd}
+xbyp byp_level byp vddd 0 byp_drive
+xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
+xload vout 0 gate_load
+
+.control
+op
+let closed = v(vout)
+echo "byp_closed_v = $&v(byp)"
+alter vbyp dc = 0
+op
+let active = v(vout)
+echo "byp_active_v = $&v(byp)"
+echo "vout_closed_v = $&closed"
+echo "vout_active_v = $&active"
+let shift_mv = abs(active - closed)*1e3
+echo "shift_mv = $&shift_mv"
+.endc
+.end

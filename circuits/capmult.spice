@@ -1,0 +1,112 @@
+.include ccii.spice
+.include ota.spice
+.include ota_do.spice
+
+.subckt capmult_bias vdd vss nbias pbias pcas ncas vcm
+* ib diode, six units of 167 na, gm/id 19
+xdiode1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pmos source gate, gm/id 7
+xpsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode gates, gm/id 4 and 12
+xcsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnsource ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input level of the degenerated stage, a replica of one half with 200 mv of tail room
+xcmsource vcm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmpair vcm vcm cm_source vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcmdeg cm_source cm_tail vss sky130_fd_pr__res_high_po_0p35 l=766
+xcmtail cm_tail vss vss sky130_fd_pr__res_high_po_0p35 l=1312
+.ends
+
+* 100 pf in twenty units
+.subckt capmult_base top bottom
+xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit6 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit7 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit11 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit12 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit13 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit14 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit15 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit16 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit17 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit18 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit19 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xunit20 top bottom sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends
+
+* about 190 pf of gate under the mim array
+.subckt capmult_hf top vss
+xgate1 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate2 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate3 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate4 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate5 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate6 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate7 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate8 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate9 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate10 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate11 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate12 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate13 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate14 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate15 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate16 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate17 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate18 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate19 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate20 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate21 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate22 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate23 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xgate24 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+.ends
+
+.subckt capmult vdd vss vout iout vref_y ib x xf
+xbias vdd vss ib pbias pcas ncas vcm capmult_bias
+
+* conveyor with 3 kohm of damping in series with the base capacitor
+xccii vdd vss vref_y x xf z ib pbias pcas ccii
+xdamp x bottom vss sky130_fd_pr__res_high_po_0p35 l=3.3
+xbase vout bottom capmult_base
+xhf vout vss capmult_hf
+
+* k stage, five units against one
+xota1 vdd vss vcm z z ib ota_degenerated
+xota2a vdd vss vcm z v4 ib ota_degenerated
+xota2b vdd vss vcm z v4 ib ota_degenerated
+xota2c vdd vss vcm z v4 ib ota_degenerated
+xota2d vdd vss vcm z v4 ib ota_degenerated
+xota2e vdd vss vcm z v4 ib ota_degenerated
+
+* m stage
+xota3 vdd vss vcm v4 v4 ib ota
+xota4 vdd vss vcm v4 iout ib pcas ncas ota_do
+
+* dominant pole of the chain at z, taken to the input level so that its noise stays common
+xzpole1 z vcm sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xzpole2 z vcm sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+
+* the level carries the pole capacitor current
+xhold1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xhold2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xhold3 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
+.ends

@@ -1,0 +1,20 @@
+.subckt rfilter vdd vss vbg vout byp
+
+* filter resistor
+* ngspice turns the body of res_xhigh_po into a behavioural resistor with no thermal
+* noise, so .noise sees only the two heads (about 220 ohm) of this 80 kohm.
+xrfilt vbg vout vss sky130_fd_pr__res_xhigh_po_0p35 l=10.88
+
+* bypass, closed while byp is high
+* source and drain sit near 1.2 V, so a PMOS with its gate at vss keeps 1.2 V of drive
+* at slow_cold where an NMOS would not turn on
+xrbyp vbg nbyp vss sky130_fd_pr__res_high_po_0p35 l=9.2
+* 1.2 kohm on at tt, 2.1 kohm at slow_cold, 64 pA drain leakage at 125 C
+xmbyp vout gate nbyp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* gate driver
+* minimum size, drives only the switch gate
+xmdrvn gate byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdrvp gate byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends rfilter

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Figures of the benches, computed from the tables that ngspice writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames), complex where a name repeats."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} names of the header")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[name] = rows[:, index]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name} (has {', '.join(table)})")
+    return table[name]
+
+
+def tian_loop_gain(v_forward, i_return):
+    """Loop gain from the two runs of a Tian probe.
+
+    v_forward is the voltage on the load side of the probe with 1 V injected in series, and
+    i_return the current from the driver side into the load side with 1 A injected into the
+    load side.
+    """
+    voltage_gain = (1 - v_forward) / v_forward
+    current_gain = -i_return / (i_return + 1)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first fall of |T| through one, and that frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(loop_gain)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at the first frequency")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if len(falls) == 0:
+        raise MeasureError("loop gain never falls through one")
+    k = falls[0]
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    crossover = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    phase = np.unwrap(np.angle(loop_gain))
+    at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
+    # a negative-feedback loop starts near 0 degrees in this convention, so the margin is to -180
+    start = phase[0]
+    turn = round(start / (2 * math.pi))
+    margin = math.degrees(at_crossover - 2 * math.pi * turn) + 180.0
+    return margin, crossover
+
+
+def box_tc_ppm(temperature, voltage):
+    """Temperature coefficient by the box method, in ppm per degree."""
+    temperature = np.asarray(temperature, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    span = temperature.max() - temperature.min()
+    if len(voltage) < 3 or span <= 0:
+        raise MeasureError("a temperature sweep needs three points and a span")
+    mean = voltage.mean()
+    if mean <= 0:
+        raise MeasureError("the output is not positive")
+    return (voltage.max() - voltage.min()) / (mean * span) * 1e6
+
+
+def settle_time(time, value, band, start=0.0, final=None):
+    """Time after start from which value stays within band of its final value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("times must rise")
+    if band <= 0:
+        raise MeasureError("the band must be positive")
+    if final is None:
+        final = value[-1]
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the signal has not settled by the end of the run")
+    # interpolate the last crossing into the band
+    edge = final + math.copysign(band, value[last] - final)
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    moment = time[last] + share * (time[last + 1] - time[last])
+    return max(moment - start, 0.0)
+
+
+def rise_time(time, value, level):
+    """First time at which value reaches level, rising."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = np.nonzero(value >= level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"never reaches {level:.4g}")
+    k = above[0]
+    if k == 0:
+        return time[0]
+    share = (level - value[k - 1]) / (value[k] - value[k - 1])
+    return time[k - 1] + share * (time[k] - time[k - 1])
+
+
+def peaking_db(frequency, response):
+    """Largest rise of |H| above its value at the first frequency, in dB (0 if none)."""
+    magnitude = np.abs(np.asarray(response))
+    if magnitude[0] <= 0:
+        raise MeasureError("the response is zero at the first frequency")
+    return max(20 * math.log10(magnitude.max() / magnitude[0]), 0.0)
+
+
+def capacitance_at(frequency, current, voltage, at):
+    """Capacitance seen by a current into a node, Im(I/V)/omega, at a frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at} Hz is outside the sweep")
+    admittance = np.asarray(current) / np.asarray(voltage)
+    value = np.imag(admittance) / (2 * math.pi * frequency)
+    return float(np.interp(math.log(at), np.log(frequency), value))
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def integrate_density(frequency, density, low, high):
+    """Root of the integral of a noise density squared from low to high, trapezoidal on the grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise MeasureError(f"{low} to {high} Hz is not inside the sweep")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    power = density[inside] ** 2
+    band = frequency[inside]
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
+
+
+def resistor_noise(temperature_c, resistance, transfer):
+    """Density at the output of a resistor's thermal noise, given its series-voltage transfer."""
+    if resistance <= 0:
+        raise MeasureError(f"resistance {resistance:.4g} is not positive")
+    return np.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance) * np.abs(transfer)
+
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def command_loop(args):
+    for path, name in zip(args.table, args.name):
+        table = read_table(path)
+        frequency = column(table, "frequency")
+        gain = tian_loop_gain(column(table, args.v_forward), column(table, args.i_return))
+        margin, crossover = phase_margin(frequency, gain)
+        emit(name, margin)
+        emit(name.replace("_deg", "_crossover_hz"), crossover)
+        emit(name.replace("_deg", "_dc_gain_db"), 20 * math.log10(abs(gain[0])))
+
+
+def command_tc(args):
+    table = read_table(args.table)
+    emit(args.name, box_tc_ppm(column(table, "temp-sweep"), column(table, args.vector)))
+
+
+def command_filter(args):
+    table = read_table(args.table)
+    frequency = column(table, "frequency")
+    emit("peaking_db", peaking_db(frequency, column(table, args.output) / column(table, args.input)))
+    current = column(table, args.current)
+    voltage = column(table, args.output)
+    emit("ceq_1k_nf", capacitance_at(frequency, current, voltage, 1e3) * 1e9)
+    emit("ceq_100k_nf", capacitance_at(frequency, current, voltage, 1e5) * 1e9)
+
+
+def command_startup(args):
+    table = read_table(args.table)
+    time = column(table, "time")
+    enable = rise_time(time, column(table, args.enable), args.enable_level)
+    emit("settle_ms", settle_time(time, column(table, args.output), 1e-3, enable) * 1e3)
+    emit("core_ms", settle_time(time, column(table, args.core), 0.01 * abs(column(table, args.core)[-1]), enable) * 1e3)
+    bias = column(table, args.bias)
+    emit("bias_ms", settle_time(time, bias, 0.05 * abs(bias[-1]), enable) * 1e3)
+
+
+def command_noise(args):
+    spectrum = read_table(args.table)
+    frequency = column(spectrum, "frequency")
+    simulated = np.abs(column(spectrum, "onoise_spectrum"))
+    resistor = read_table(args.resistor)
+    if not np.allclose(column(resistor, "frequency"), frequency, rtol=1e-6):
+        raise MeasureError("the two tables have different frequencies")
+    drop = column(resistor, "r_drop")
+    current = column(resistor, "r_current")
+    resistance = float(np.real(drop[0] / current[0]))
+    added = resistor_noise(args.temp, resistance, column(resistor, "h_resistor"))
+    total = np.sqrt(simulated**2 + added**2)
+    emit("vn_int_uv", integrate_density(frequency, total, 10, 100e3) * 1e6)
+    emit("vn_10k_nv", float(np.interp(math.log(1e4), np.log(frequency), total)) * 1e9)
+    emit("vn_int_ngspice_uv", integrate_density(frequency, simulated, 10, 100e3) * 1e6)
+    emit("vn_rfilter_uv", integrate_density(frequency, added, 10, 100e3) * 1e6)
+    emit("rfilter_kohm", resistance * 1e-3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    loop = commands.add_parser("loop", help="phase margin from a Tian probe's two runs")
+    loop.add_argument("table", nargs="+")
+    loop.add_argument("--name", nargs="+", required=True)
+    loop.add_argument("--v-forward", default="v_forward")
+    loop.add_argument("--i-return", default="i_return")
+    loop.set_defaults(run=command_loop)
+
+    tc = commands.add_parser("tc", help="box-method temperature coefficient")
+    tc.add_argument("table")
+    tc.add_argument("--name", default="tc_ppm")
+    tc.add_argument("--vector", default="v(vout)")
+    tc.set_defaults(run=command_tc)
+
+    filtered = commands.add_parser("filter", help="peaking and C_eq of the output filter")
+    filtered.add_argument("table")
+    filtered.add_argument("--input", default="v(vbg)")
+    filtered.add_argument("--output", default="v(vout)")
+    filtered.add_argument("--current", default="i_out")
+    filtered.set_defaults(run=command_filter)
+
+    startup = commands.add_parser("startup", help="settling times after enable")
+    startup.add_argument("table")
+    startup.add_argument("--enable", default="v(en)")
+    startup.add_argument("--enable-level", type=float, default=0.9)
+    startup.add_argument("--output", default="v(vout)")
+    startup.add_argument("--core", default="v(vbg)")
+    startup.add_argument("--bias", default="i_bias")
+    startup.set_defaults(run=command_startup)
+
+    noise = commands.add_parser("noise", help="integrated output noise with the filter resistor's own")
+    noise.add_argument("table")
+    noise.add_argument("resistor")
+    noise.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    noise.set_defaults(run=command_noise)
+
+    args = parser.parse_args(argv)
+    if args.command == "noise" and math.isnan(args.temp):
+        parser.error("no temperature: set SIGNOFF_TEMP or give --temp")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if isinstance(args.table, list):
+        if len(args.table) != len(args.name):
+            parser.error("give one name for each table")
+        args.table = [str(folder / path) for path in args.table]
+    else:
+        args.table = str(folder / args.table)
+    if hasattr(args, "resistor"):
+        args.resistor = str(folder / args.resistor)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
