@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable clean
+.PHONY: all gmid reference check test signoff reenable crossings clean
 
 all: gmid logic
 
@@ -27,3 +27,19 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# runs outside sign-off, recorded in doc/results.rst
+OUTSIDE := benches/outside/crossings.toml
+
+reenable: logic
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(OUTSIDE) reenable_20u --corner $$corner --samples 0; \
+	  signoff sim $(OUTSIDE) reenable_1m --corner $$corner --samples 0; \
+	done
+
+crossings: logic
+	for corner in fast_hot_low slow_cold_passive_low fast_hot_passive_high; do \
+	  for bench in dc loop_mult loop_core startup; do \
+	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0; \
+	  done; \
+	done

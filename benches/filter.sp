@@ -10,6 +10,9 @@ xbyp byp_level byp vddd 0 byp_drive
 xdut vdd 0 en byp trim0 trim1 trim2 vout amp top rout vout x x dolquietref_split
 xload vout 0 gate_load
 
+* start the solver near the working point, away from false solutions of res_xhigh_po
+.nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236
+
 * signal into the core loop, ammeter from filter resistor to vout
 vinj top amp dc 0 ac 1
 vsense rout vout dc 0

@@ -6,9 +6,13 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 xpins vdd 0 en trim0 trim1 trim2 ref_pins
 vbyp byp_level 0 0
+vhigh high 0 {vdd}
 xbyp byp_level byp vddd 0 byp_drive
 xdut vdd 0 en byp trim0 trim1 trim2 vout amp top vout vout x x dolquietref_split
 xload vout 0 gate_load
+
+* start the solver near the working point, away from false solutions of res_xhigh_po
+.nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236
 
 * tian probe, op-amp output to core and filter
 vprobe top amp dc 0 ac 0
@@ -29,7 +33,8 @@ let i_return = -i(vprobe)
 let v_forward = ac1.v_forward
 wrdata loop_filter.txt v_forward i_return
 
-alter vbyp dc = {vdd}
+let level = v(high)
+alter vbyp dc = $&level
 alter @iprobe[acmag] = 0
 op
 echo "byp_bypass_v = $&v(byp)"

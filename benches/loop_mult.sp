@@ -10,6 +10,9 @@ xbyp byp_level byp vddd 0 byp_drive
 xdut vdd 0 en byp trim0 trim1 trim2 vout top top vout iout x x dolquietref_split
 xload vout 0 gate_load
 
+* start the solver near the working point, away from false solutions of res_xhigh_po
+.nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236
+
 * tian probe, ota4 out+ to vout
 vprobe vout iout dc 0 ac 0
 iprobe 0 vout dc 0 ac 0

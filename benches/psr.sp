@@ -10,12 +10,15 @@ xbyp byp_level byp vddd 0 byp_drive
 xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
 xload vout 0 gate_load
 
+* start the solver near the working point, away from false solutions of res_xhigh_po
+.nodeset v(xdut.xref.vbg)=1.2 v(vout)=1.2 v(xdut.top)=1.236
+
 .control
 op
 echo "byp_v = $&v(byp)"
 ac dec 20 10 1meg
 meas ac vout_10k_db find vdb(vout) at=10k
-meas ac vbg_10k_db find vdb(xdut.vbg) at=10k
+meas ac vbg_10k_db find vdb(xdut.xref.vbg) at=10k
 let psr_10k_db = -vout_10k_db
 echo "psr_10k_db = $&psr_10k_db"
 let psr_vbg_10k_db = -vbg_10k_db

@@ -11,16 +11,19 @@ xbyp byp_level byp vddd 0 byp_drive
 xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
 xload vout 0 gate_load
 
+* start the solver near the working point, away from false solutions of res_xhigh_po
+.nodeset v(xdut.xref.vbg)=1.2 v(vout)=1.2 v(xdut.top)=1.236
+
 .control
 op
-let closed = v(vout)
 echo "byp_closed_v = $&v(byp)"
+echo "vout_closed_v = $&v(vout)"
 alter vbyp dc = 0
 op
-let active = v(vout)
 echo "byp_active_v = $&v(byp)"
-echo "vout_closed_v = $&closed"
-echo "vout_active_v = $&active"
+echo "vout_active_v = $&v(vout)"
+let active = v(vout)
+let closed = op1.v(vout)
 let shift_mv = abs(active - closed)*1e3
 echo "shift_mv = $&shift_mv"
 .endc

@@ -1,4 +1,4 @@
-.subckt ccii vdd vss y x xf z nbias pbias pcas
+.subckt ccii vdd vss y x xf z nbias pbias pcas ncas
 
 * tail, twelve units, gm/id 19 at 155 na each
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,8 +15,8 @@ xtail11 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xtail12 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, gm/id 24 at 0.93 ua
-xin1 mirror xf tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xin2 stage y tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xin1 mirror xf tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin2 stage y tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * load, gm/id 17
 xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -31,10 +31,13 @@ xfsink2 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xfsink3 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfsink4 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* x and z sinks share one gate, gm/id 23 at 164 na, 1 meg of degeneration for noise
-xsinkx x gate sinkx_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* x and z sinks share one gate, gm/id 23 at 164 na, 1 meg of degeneration for noise.
+* z sits near vcm, well above x, so both sinks are cascoded, gm/id 24
+xcasnx x ncas sinkx_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsinkx sinkx_drain gate sinkx_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegx sinkx_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
-xsinkz z gate sinkz_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcasnz z ncas sinkz_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsinkz sinkz_drain gate sinkz_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegz sinkz_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
 
 * degeneration bypass above about 10 khz, so the x stage keeps its speed
@@ -43,9 +46,12 @@ xbypx2 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbypz2 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* sources gm/id 7 at 164 na for noise, cascodes gm/id 17
-xsrcx sx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sources gm/id 7 at 164 na, two in series for 40 um of channel against flicker noise,
+* cascodes gm/id 17
+xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrcx2 srcx_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasx x pcas sx vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrcz sz pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcz1 sz pbias srcz_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrcz2 srcz_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasz z pcas sz vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

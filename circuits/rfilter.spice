@@ -1,9 +1,9 @@
 .subckt rfilter vdd vss vbg vout byp
 
-* filter resistor
-* ngspice turns the body of res_xhigh_po into a behavioural resistor with no thermal
-* noise, so .noise sees only the two heads (about 220 ohm) of this 80 kohm.
-xrfilt vbg vout vss sky130_fd_pr__res_xhigh_po_0p35 l=10.88
+* filter resistor, 80 kohm
+* res_high_po in place of res_xhigh_po, whose behavioural body in ngspice makes no thermal
+* noise and leads the solver to false operating points (doc/failures)
+xrfilt vbg vout vss sky130_fd_pr__res_high_po_0p35 l=79.4
 
 * bypass, closed while byp is high
 * source and drain sit near 1.2 V, so a PMOS with its gate at vss keeps 1.2 V of drive

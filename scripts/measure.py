@@ -63,14 +63,20 @@ def tian_loop_gain(v_forward, i_return):
 
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first fall of |T| through one, and that frequency."""
+    """Phase margin in degrees where |T| falls through one, and that frequency.
+
+    A loop that is AC-coupled (the multiplier's) rises through one first, so the margin is
+    taken at the first fall that follows a frequency where |T| is above one.
+    """
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.abs(loop_gain)
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must rise")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below one at the first frequency")
+    above = np.nonzero(magnitude > 1)[0]
+    if len(above) == 0:
+        raise MeasureError(f"loop gain never reaches one (largest {magnitude.max():.3g})")
     falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    falls = falls[falls >= above[0]]
     if len(falls) == 0:
         raise MeasureError("loop gain never falls through one")
     k = falls[0]
@@ -78,9 +84,9 @@ def phase_margin(frequency, loop_gain):
     crossover = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
     phase = np.unwrap(np.angle(loop_gain))
     at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
-    # a negative-feedback loop starts near 0 degrees in this convention, so the margin is to -180
-    start = phase[0]
-    turn = round(start / (2 * math.pi))
+    # negative feedback has T near 0 degrees where |T| is largest, so the margin is to -180
+    peak = phase[np.argmax(magnitude[: k + 1])]
+    turn = round(peak / (2 * math.pi))
     margin = math.degrees(at_crossover - 2 * math.pi * turn) + 180.0
     return margin, crossover
 
@@ -121,14 +127,16 @@ def settle_time(time, value, band, start=0.0, final=None):
     return max(moment - start, 0.0)
 
 
-def rise_time(time, value, level):
-    """First time at which value reaches level, rising."""
+def rise_time(time, value, level, edge=1):
+    """Time at which value rises through level for the edge-th time."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    above = np.nonzero(value >= level)[0]
-    if len(above) == 0:
-        raise MeasureError(f"never reaches {level:.4g}")
-    k = above[0]
+    rises = list(np.nonzero((value[:-1] < level) & (value[1:] >= level))[0] + 1)
+    if value[0] >= level:
+        rises.insert(0, 0)
+    if len(rises) < edge:
+        raise MeasureError(f"rises through {level:.4g} only {len(rises)} times, not {edge}")
+    k = rises[edge - 1]
     if k == 0:
         return time[0]
     share = (level - value[k - 1]) / (value[k] - value[k - 1])
@@ -153,9 +161,6 @@ def capacitance_at(frequency, current, voltage, at):
     return float(np.interp(math.log(at), np.log(frequency), value))
 
 
-BOLTZMANN = 1.380649e-23
-
-
 def integrate_density(frequency, density, low, high):
     """Root of the integral of a noise density squared from low to high, trapezoidal on the grid."""
     frequency = np.asarray(frequency, dtype=float)
@@ -168,13 +173,6 @@ def integrate_density(frequency, density, low, high):
     power = density[inside] ** 2
     band = frequency[inside]
     return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
-
-
-def resistor_noise(temperature_c, resistance, transfer):
-    """Density at the output of a resistor's thermal noise, given its series-voltage transfer."""
-    if resistance <= 0:
-        raise MeasureError(f"resistance {resistance:.4g} is not positive")
-    return np.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance) * np.abs(transfer)
 
 
 def emit(name, value):
@@ -212,7 +210,7 @@ def command_filter(args):
 def command_startup(args):
     table = read_table(args.table)
     time = column(table, "time")
-    enable = rise_time(time, column(table, args.enable), args.enable_level)
+    enable = rise_time(time, column(table, args.enable), args.enable_level, args.edge)
     emit("settle_ms", settle_time(time, column(table, args.output), 1e-3, enable) * 1e3)
     emit("core_ms", settle_time(time, column(table, args.core), 0.01 * abs(column(table, args.core)[-1]), enable) * 1e3)
     bias = column(table, args.bias)
@@ -222,20 +220,9 @@ def command_startup(args):
 def command_noise(args):
     spectrum = read_table(args.table)
     frequency = column(spectrum, "frequency")
-    simulated = np.abs(column(spectrum, "onoise_spectrum"))
-    resistor = read_table(args.resistor)
-    if not np.allclose(column(resistor, "frequency"), frequency, rtol=1e-6):
-        raise MeasureError("the two tables have different frequencies")
-    drop = column(resistor, "r_drop")
-    current = column(resistor, "r_current")
-    resistance = float(np.real(drop[0] / current[0]))
-    added = resistor_noise(args.temp, resistance, column(resistor, "h_resistor"))
-    total = np.sqrt(simulated**2 + added**2)
-    emit("vn_int_uv", integrate_density(frequency, total, 10, 100e3) * 1e6)
-    emit("vn_10k_nv", float(np.interp(math.log(1e4), np.log(frequency), total)) * 1e9)
-    emit("vn_int_ngspice_uv", integrate_density(frequency, simulated, 10, 100e3) * 1e6)
-    emit("vn_rfilter_uv", integrate_density(frequency, added, 10, 100e3) * 1e6)
-    emit("rfilter_kohm", resistance * 1e-3)
+    density = np.abs(column(spectrum, "onoise_spectrum"))
+    emit("vn_int_uv", integrate_density(frequency, density, 10, 100e3) * 1e6)
+    emit("vn_10k_nv", float(np.interp(math.log(1e4), np.log(frequency), density)) * 1e9)
 
 
 def main(argv=None):
@@ -264,22 +251,19 @@ def main(argv=None):
 
     startup = commands.add_parser("startup", help="settling times after enable")
     startup.add_argument("table")
-    startup.add_argument("--enable", default="v(en)")
-    startup.add_argument("--enable-level", type=float, default=0.9)
-    startup.add_argument("--output", default="v(vout)")
-    startup.add_argument("--core", default="v(vbg)")
+    startup.add_argument("--enable", default="en")
+    startup.add_argument("--enable-level", type=float, default=0.8)
+    startup.add_argument("--edge", type=int, default=1, help="which rise of enable to time from")
+    startup.add_argument("--output", default="vout")
+    startup.add_argument("--core", default="vbg")
     startup.add_argument("--bias", default="i_bias")
     startup.set_defaults(run=command_startup)
 
-    noise = commands.add_parser("noise", help="integrated output noise with the filter resistor's own")
+    noise = commands.add_parser("noise", help="integrated output noise and its density at 10 kHz")
     noise.add_argument("table")
-    noise.add_argument("resistor")
-    noise.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     noise.set_defaults(run=command_noise)
 
     args = parser.parse_args(argv)
-    if args.command == "noise" and math.isnan(args.temp):
-        parser.error("no temperature: set SIGNOFF_TEMP or give --temp")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if isinstance(args.table, list):
         if len(args.table) != len(args.name):
@@ -287,8 +271,6 @@ def main(argv=None):
         args.table = [str(folder / path) for path in args.table]
     else:
         args.table = str(folder / args.table)
-    if hasattr(args, "resistor"):
-        args.resistor = str(folder / args.resistor)
     try:
         args.run(args)
     except MeasureError as error:

@@ -125,6 +125,15 @@ def test_rise_time():
         measure.rise_time(time, time * 0, 0.5)
 
 
+def test_rise_time_of_second_edge():
+    time = np.linspace(0, 10e-3, 10001)
+    enable = ((time > 1e-3) & (time < 4e-3)) | (time > 6e-3)
+    assert measure.rise_time(time, enable * 1.8, 0.9, edge=1) == pytest.approx(1e-3, abs=2e-6)
+    assert measure.rise_time(time, enable * 1.8, 0.9, edge=2) == pytest.approx(6e-3, abs=2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(time, enable * 1.8, 0.9, edge=3)
+
+
 def test_peaking_of_second_order_response():
     frequency = np.logspace(1, 6, 5000)
     quality = 1.0
@@ -204,44 +213,20 @@ def test_integrated_noise_of_white_and_rc_densities():
         measure.integrate_density(frequency, density, 1, 1e5)
 
 
-def test_resistor_noise_of_rc_filter_is_kt_over_c():
-    # the whole band of an RC filter holds kT/C, whatever R
-    frequency = np.logspace(-2, 9, 20001)
-    resistance, capacitance = 80e3, 2e-9
-    transfer = 1 / (1 + 2j * np.pi * frequency * resistance * capacitance)
-    density = measure.resistor_noise(27.0, resistance, transfer)
-    expected = math.sqrt(measure.BOLTZMANN * 300.15 / capacitance)
-    assert measure.integrate_density(frequency, density, frequency[0], frequency[-1]) == pytest.approx(
-        expected, rel=2e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.resistor_noise(27.0, -1.0, transfer)
-
-
-def test_noise_command_adds_filter_resistor(tmp_path):
+def test_noise_command_integrates_and_samples(tmp_path):
     frequency = np.logspace(1, 5, 401)
-    simulated = np.full_like(frequency, 30e-9)
-    resistance = 80e3
-    transfer = 1 / (1 + 2j * np.pi * frequency * resistance * 2e-9)
+    density = 30e-9 * np.sqrt(1 + 1e3 / frequency)
     with open(tmp_path / "noise.txt", "w") as handle:
         handle.write(" frequency onoise_spectrum\n")
-        for f, d in zip(frequency, simulated):
+        for f, d in zip(frequency, density):
             handle.write(f" {f:.9e} {d:.9e}\n")
-    with open(tmp_path / "rfilter.txt", "w") as handle:
-        handle.write(" frequency h_resistor h_resistor r_drop r_drop r_current r_current\n")
-        for f, h in zip(frequency, transfer):
-            drop = 0.5 + 0.1j
-            current = drop / resistance
-            handle.write(f" {f:.9e} {h.real:.9e} {h.imag:.9e} {drop.real:.9e} {drop.imag:.9e}"
-                         f" {current.real:.9e} {current.imag:.9e}\n")
-    result = subprocess.run([sys.executable, str(SCRIPT), "noise", str(tmp_path / "noise.txt"),
-                             str(tmp_path / "rfilter.txt"), "--temp", "27"], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), "noise", str(tmp_path / "noise.txt")],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    white = 30e-9 * math.sqrt(1e5 - 10)
-    added = measure.integrate_density(frequency, measure.resistor_noise(27.0, resistance, transfer), 10, 1e5)
-    assert figures["rfilter_kohm"] == pytest.approx(80, rel=1e-6)
-    assert figures["vn_int_ngspice_uv"] == pytest.approx(white * 1e6, rel=1e-6)
-    assert figures["vn_int_uv"] == pytest.approx(math.hypot(white, added) * 1e6, rel=1e-4)
-    result = subprocess.run([sys.executable, str(SCRIPT), "noise", str(tmp_path / "noise.txt"),
-                             str(tmp_path / "missing.txt"), "--temp", "27"], capture_output=True, text=True)
+    expected = 30e-9 * math.sqrt((1e5 - 10) + 1e3 * math.log(1e4))
+    assert figures["vn_int_uv"] == pytest.approx(expected * 1e6, rel=2e-3)
+    assert figures["vn_10k_nv"] == pytest.approx(30 * math.sqrt(1.1), rel=1e-3)
+    result = subprocess.run([sys.executable, str(SCRIPT), "noise", str(tmp_path / "missing.txt")],
+                            capture_output=True, text=True)
     assert result.returncode != 0 and "vn_int_uv" not in result.stdout
