@@ -11,12 +11,13 @@ xdiode4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 xdiode5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode6 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pmos source gate, gm/id 7
+* pmos source gate, two 4x20 in series like every pbias device
 xpsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdiode1 pbias pbias pdiode_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdiode2 pdiode_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* cascode gates, gm/id 4 and 12
+* cascode gates, gm/id 4, and ncas from three 1x20 in series, high enough for the
+* ccii sink cascodes
 xcsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnsource1 ncas pbias nsource_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,7 +26,7 @@ xndiode1 ncas ncas ndiode_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0
 xndiode2 ndiode_mid1 ncas ndiode_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiode3 ndiode_mid2 ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input level of the degenerated stage, a replica of one half with 200 mv of tail room
+* input level vcm of every ota, a replica of one degenerated half on 200 mv of tail room
 xcmsource1 vcm pbias cmsource_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmsource2 cmsource_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmpair vcm vcm cm_source vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -106,11 +107,12 @@ xota2e vdd vss vcm z v4 ib ota_degenerated
 xota3 vdd vss vcm v4 v4 ib ota
 xota4 vdd vss vcm v4 iout ib pcas ncas ota_do
 
-* dominant pole of the chain at z, taken to the input level so that its noise stays common
+* dominant pole of the chain at z, near 15 khz. it is taken to vcm, because a capacitor to
+* vss turns the noise of vcm into a current at z
 xzpole1 z vcm sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 xzpole2 z vcm sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
-* the level carries the pole capacitor current
+* vcm decoupling, which carries the current of the z pole
 xhold1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xhold2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xhold3 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6

@@ -24,15 +24,16 @@ xload2 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40
 
 * the follower keeps the large x and z gates off the first stage output, so the x
 * terminal stays damped with a few kilohm in series with the base capacitor
-* follower gm/id 23 at 0.66 ua, sink four units
+* follower gm/id 26 at 0.66 ua, sink four units
 xfollow vdd stage gate vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xfsink1 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfsink2 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfsink3 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfsink4 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* x and z sinks share one gate, gm/id 23 at 164 na, 1 meg of degeneration for noise.
-* z sits near vcm, well above x, so both sinks are cascoded, gm/id 24
+* x and z sinks share one gate, gm/id 24 at 164 na with 1 meg of degeneration for noise.
+* z sits at vcm, about 0.27 v above x, so both sinks are cascoded (gm/id 25) to keep
+* the copy exact
 xcasnx x ncas sinkx_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsinkx sinkx_drain gate sinkx_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegx sinkx_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
@@ -40,14 +41,12 @@ xcasnz z ncas sinkz_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd
 xsinkz sinkz_drain gate sinkz_low vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegz sinkz_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
 
-* degeneration bypass above about 10 khz, so the x stage keeps its speed
-xbypx1 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbypx2 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbypz2 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* degeneration bypass, so the x stage keeps its speed near the loop crossovers. the gates
+* sit at 0.16 v in depletion, so they give well below the oxide capacitance
+xbypx1 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* sources gm/id 7 at 164 na, two in series for 40 um of channel against flicker noise,
-* cascodes gm/id 17
+* sources two 4x20 in series at 164 na against flicker noise, cascodes gm/id 18
 xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrcx2 srcx_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasx x pcas sx vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

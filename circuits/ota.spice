@@ -4,12 +4,11 @@
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, gm/id 24 at 157 na
+* input pair, gm/id 25 at 157 na
 xina drain_a inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* loads and copies, gm/id 8, two in series for 24 um of channel, so the output
-* current holds when out sits well above the diodes
+* loads and copies, two 2x12 in series at 157 na against flicker noise
 xloada1 drain_a drain_a loada_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloada2 loada_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadb1 drain_b drain_b loadb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,7 +18,7 @@ xcopya2 copya_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.
 xcopyb1 mirror drain_b copyb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcopyb2 copyb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sink mirror, gm/id 12, two in series for 40 um of channel against flicker noise
+* sink mirror, two 2x20 in series at 157 na against flicker noise
 xmirror1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror2 mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink1 out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,13 +31,13 @@ xsink2 sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, gm/id 24 at 157 na, 700 kohm degeneration (gm rs 2.7) for noise
+* input pair, gm/id 24 at 157 na, 700 kohm in each source (gm rs 2.7) for noise
 xina drain_a inp source_a vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdega source_a tail vss sky130_fd_pr__res_high_po_0p35 l=766
 xinb out inn source_b vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegb source_b tail vss sky130_fd_pr__res_high_po_0p35 l=766
 
-* load mirror, gm/id 9, two in series for 40 um of channel against flicker noise
+* load mirror, two 8x20 in series at 157 na against flicker noise
 xload1 drain_a drain_a load_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload2 load_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcopy1 out drain_a copy_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -28,7 +28,8 @@ xcasa outp pcas source_a vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=
 xcopyb source_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcasb mirror pcas source_b vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascoded sink mirror, two in series for 40 um of channel against flicker noise, cascodes gm/id 22
+* cascoded sink mirror, two 8x20 in series at 0.62 ua against flicker noise, cascodes
+* gm/id 22
 xncasm mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror1 mirror_low mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror2 mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58

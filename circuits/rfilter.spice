@@ -13,8 +13,10 @@ xrbyp vbg nbyp vss sky130_fd_pr__res_high_po_0p35 l=9.2
 xmbyp vout gate nbyp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate driver
-* minimum size, drives only the switch gate
-xmdrvn gate byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdrvp gate byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* long devices and a gate capacitor slow the switch edge, so that its gate charge reaches
+* vbg as a small current instead of a 30 mV spike
+xmdrvn gate byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdrvp gate byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgate vss gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends rfilter
