@@ -33,7 +33,7 @@ let i_return = -i(vprobe)
 let v_forward = ac1.v_forward
 wrdata loop_filter.txt v_forward i_return
 
-let level = v(high)
+let level = op1.v(high)
 alter vbyp dc = $&level
 alter @iprobe[acmag] = 0
 op

@@ -1,4 +1,4 @@
-.subckt biasgen vdd vss en ib_mult vref_y bias kick
+.subckt biasgen vdd vss en ib_mult vref_y bias kick byp
 
 * enable inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,4 +44,8 @@ xry8 ry7 vref_y vss sky130_fd_pr__res_xhigh_po_0p35 l=270
 xcy vss vref_y vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=24
 * The filter is shorted while the start-up circuit is active, so vref_y settles in microseconds.
 xys ydiode kick vref_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The filter stays shorted while the bypass is closed too, because its 1 ms time constant
+* would otherwise still move X after the bypass opens, and C.dvx/dt shifts vout by
+* R.C_eq.dvx/dt.
+xysb ydiode byp vref_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

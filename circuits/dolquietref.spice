@@ -8,7 +8,7 @@ xref vdd vss en byp trim0 trim1 trim2 vout top top vout vout x x dolquietref_spl
 .subckt dolquietref_split vdd vss en byp trim0 trim1 trim2 vout amp top rout iout x xf
 
 * bias and start-up
-xbias vdd vss en ib_mult vref_y bias kick biasgen
+xbias vdd vss en ib_mult vref_y bias kick byp biasgen
 xstart vdd vss en top bias drive kick bgr_startup
 
 * bandgap core
