@@ -80,13 +80,16 @@ def phase_margin(frequency, loop_gain):
     if len(falls) == 0:
         raise MeasureError("loop gain never falls through one")
     k = falls[0]
+    strongest = np.argmax(magnitude[: k + 1])
     share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     crossover = math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k])))
     phase = np.unwrap(np.angle(loop_gain))
     at_crossover = phase[k] + share * (phase[k + 1] - phase[k])
-    # negative feedback has T near 0 degrees where |T| is largest, so the margin is to -180
-    peak = phase[np.argmax(magnitude[: k + 1])]
-    turn = round(peak / (2 * math.pi))
+    # negative feedback has T near 0 degrees where |T| is largest, so the margin is to -180;
+    # that phase is taken between -270 and 90 degrees, which leaves positive feedback
+    # (T near 180 degrees) with a negative margin
+    peak = phase[strongest]
+    turn = math.ceil((peak - math.pi / 2) / (2 * math.pi))
     margin = math.degrees(at_crossover - 2 * math.pi * turn) + 180.0
     return margin, crossover
 

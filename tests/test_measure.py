@@ -68,9 +68,9 @@ def test_phase_margin_through_probe_and_sign():
     v_forward, i_return = probe_runs(gain, 1e-3 * ones, 1e6 * ones)
     margin, _ = measure.phase_margin(frequency, measure.tian_loop_gain(v_forward, i_return))
     assert margin == pytest.approx(expected, abs=0.3)
-    # positive feedback of the same magnitude is 180 degrees away
+    # positive feedback of the same magnitude has a negative margin
     flipped, _ = measure.phase_margin(frequency, -gain)
-    assert abs(flipped - expected) == pytest.approx(180, abs=0.5)
+    assert flipped == pytest.approx(expected - 180, abs=0.5)
 
 
 def test_phase_margin_refuses_loop_without_crossing():
