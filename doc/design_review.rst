@@ -104,5 +104,9 @@ README and in doc/results.rst.
        1.5 MHz. With an X stage of 155 nA the X terminal's inductance resonates with the 100 pF
        near 450 kHz, below the crossover, and the margins fail.
      - serious
-     - See the multiplier section of doc/results.rst.
-     - loop_ccii, loop_mult
+     - The CCII drives its X and Z sink gates through an NMOS follower, so the first stage sees a
+       small load, and 3 kohm of res_high_po in series with C damps the X terminal. The chain's
+       dominant pole sits at the Z node near 15 kHz instead of 150 to 250 kHz, which puts the
+       multiplier loop's crossover near 60 to 80 kHz, well below the X resonance. C_eq falls above
+       that pole, which the noise bench covers.
+     - loop_ccii (pm_ccii), loop_mult (pm_mult), filter
