@@ -20,5 +20,17 @@ echo "vbg_v = $&v(xdut.xref.vbg)"
 echo "byp_v = $&v(byp)"
 let idd_op_ua = -i(vdd)*1e6
 echo "idd_op_ua = $&idd_op_ua"
+* smallest branch of the multiplier
+compose branches values @m.xdut.xref.xmult.xccii.xsrcx2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmult.xccii.xsrcz2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmult.xccii.xin1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota1.xina.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota1.xinb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota2a.xina.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota3.xina.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota3.xinb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota3.xsink2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xota4.xcasa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmult.xota4.xcasb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmult.xbias.xpsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xbias.xcsink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xref.xmult.xbias.xnsource2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xref.xmult.xbias.xcmsource2.msky130_fd_pr__pfet_01v8[id]
+let branch_min_na = vecmin(abs(branches))*1e9
+echo "branch_min_na = $&branch_min_na"
+
+* saturation margin of the pmos above vout
+let margin_ota4_source_mv = (abs(@m.xdut.xref.xmult.xota4.xcopya.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xmult.xota4.xcopya.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let margin_ota4_cascode_mv = (abs(@m.xdut.xref.xmult.xota4.xcasa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xref.xmult.xota4.xcasa.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
+let margin_amp_load_mv = (abs(@m.xdut.xref.xamp.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xref.xamp.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+echo "margin_ota4_source_mv = $&margin_ota4_source_mv"
+echo "margin_ota4_cascode_mv = $&margin_ota4_cascode_mv"
+echo "margin_amp_load_mv = $&margin_amp_load_mv"
 .endc
 .end

@@ -15,12 +15,17 @@ xtail11 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xtail12 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, gm/id 24 at 0.93 ua
-xin1 mirror xf tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xin1 mirror_low xf tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xin2 stage y tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* load, gm/id 17
-xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload2 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mirror side cascode, gm/id 25
+* the diode follows vdd, and the drain conductance of xin1 would copy that into the stage
+* output and move x with vdd. xin2 stays bare, so the x loop keeps its gain and margin
+xcasin1 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* load, gm/id 17, l=2 for a low drain conductance in xload2, which sets the supply rejection
+xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload2 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * the follower keeps the large x and z gates off the first stage output, so the x
 * terminal stays damped with a few kilohm in series with the base capacitor
