@@ -12,10 +12,10 @@ xload vout 0 gate_load
 
 .control
 save i(vdd) v(vout) v(byp)
-tran 1u 2m 0 2u uic
-meas tran idd_avg avg i(vdd) from=1.8m to=2m
-meas tran vout_end find v(vout) at=2m
-meas tran byp_v find v(byp) at=2m
+tran 1u 8m 0 5u uic
+meas tran idd_avg avg i(vdd) from=7.8m to=8m
+meas tran vout_end find v(vout) at=8m
+meas tran byp_v find v(byp) at=8m
 echo "vout_end_v = $&vout_end"
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
