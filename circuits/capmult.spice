@@ -2,7 +2,7 @@
 .include ota.spice
 .include ota_do.spice
 
-.subckt capmult_bias vdd vss nbias pbias pcas ncas vcm
+.subckt capmult_bias vdd vss nbias pbias pcas pcas_out ncas vcm
 * ib diode, six units of 167 na, gm/id 19
 xdiode1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdiode2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,6 +25,13 @@ xnsource2 nsource_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=
 xndiode1 ncas ncas ndiode_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiode2 ndiode_mid1 ncas ndiode_mid2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndiode3 ndiode_mid2 ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ota4 output cascode gate, one unit. xoutbot copies the density of the ota4 cascode and
+* xouttop (gm/id 7) sits at its saturation edge, so the source under the cascode gets the
+* vdsat of xouttop and tracks the pmos threshold. pcas leaves it in triode at 1.62 v and 125 c
+xoutsink pcas_out nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xouttop outcas_mid pcas_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutbot pcas_out pcas_out outcas_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input level vcm of every ota, a replica of one degenerated half on 200 mv of tail room
 xcmsource1 vcm pbias cmsource_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -87,7 +94,7 @@ xgate24 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100
 .ends
 
 .subckt capmult vdd vss vout iout vref_y ib x xf
-xbias vdd vss ib pbias pcas ncas vcm capmult_bias
+xbias vdd vss ib pbias pcas pcas_out ncas vcm capmult_bias
 
 * conveyor with 3 kohm of damping in series with the base capacitor
 xccii vdd vss vref_y x xf z ib pbias pcas ncas ccii
@@ -105,7 +112,7 @@ xota2e vdd vss vcm z v4 ib ota_degenerated
 
 * m stage
 xota3 vdd vss vcm v4 v4 ib ota
-xota4 vdd vss vcm v4 iout ib pcas ncas ota_do
+xota4 vdd vss vcm v4 iout ib pcas_out ncas ota_do
 
 * dominant pole of the chain at z, near 15 khz. it is taken to vcm, because a capacitor to
 * vss turns the noise of vcm into a current at z

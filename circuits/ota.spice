@@ -8,15 +8,16 @@ xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xina drain_a inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinb drain_b inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* loads and copies, two 2x12 in series at 157 na against flicker noise
-xloada1 drain_a drain_a loada_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloada2 loada_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadb1 drain_b drain_b loadb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadb2 loadb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopya1 out drain_a copya_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopya2 copya_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopyb1 mirror drain_b copyb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopyb2 copyb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads and copies, two 4x6 in series at 157 na, gm/id 15. longer loads take the drain room
+* of the pair, which goes into triode at 1.62 v and 125 c when vcm rises
+xloada1 drain_a drain_a loada_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloada2 loada_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb1 drain_b drain_b loadb_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadb2 loadb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopya1 out drain_a copya_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopya2 copya_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopyb1 mirror drain_b copyb_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopyb2 copyb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink mirror, two 2x20 in series at 157 na against flicker noise
 xmirror1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,6 +5,9 @@ The integrated output noise of the whole reference was brought from 93.9 µV to 
 (10 Hz to 100 kHz, filter active, limit 80 µV) by changes to the bandgap core, in the attempts
 listed below.
 
+The scratch/ folder named here held development decks beside the project; it is not committed, so
+those decks are not part of the project and these runs cannot be repeated from it as they stand.
+
 Every figure comes from ``signoff sim signoff/dolquietref.toml BENCH --corner CORNER --samples 0``
 on the schematic, unless a scratch deck is named. Device shares come from
 scratch/core/fullnoise.sp and fullspot.sp (the noise bench with ``.noise`` device contributions,

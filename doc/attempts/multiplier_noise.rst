@@ -4,6 +4,9 @@ Multiplier noise
 The integrated output noise of the capacitance multiplier was brought from 114 µV to 39.3 µV
 (10 Hz to 100 kHz, tt) against a budget of 40 to 50 µV, in the attempts listed below.
 
+The scratch/ folder named here held development decks beside the project; it is not committed, so
+those decks are not part of the project and these runs cannot be repeated from it as they stand.
+
 Every run is a schematic simulation with ``signoff sim scratch/mult/dev.toml BENCH --corner tt
 --samples 0``. The decks are in scratch/mult: noise.sp (noise), loop_mult.sp and loop_ccii.sp
 (phase margins), dev.sp (C_eq), shift.sp (DC shift and supply current), kick.sp (10 mV step) and

@@ -4,6 +4,9 @@ Supply rejection
 The supply rejection at 10 kHz was raised from 38.0 dB to 45.7 dB at slow_cold (53.9 dB at tt, 54.9 dB
 at fast_hot) by a cascode on the mirror side of the CCII input pair and longer first-stage loads.
 
+The scratch/ folder named here held development decks beside the project; it is not committed, so
+those decks are not part of the project and these runs cannot be repeated from it as they stand.
+
 Path
 ----
 
