@@ -247,7 +247,7 @@ def main(argv=None):
 
     filtered = commands.add_parser("filter", help="peaking and C_eq of the output filter")
     filtered.add_argument("table")
-    filtered.add_argument("--input", default="v(vbg)")
+    filtered.add_argument("--input", default="vbg")
     filtered.add_argument("--output", default="v(vout)")
     filtered.add_argument("--current", default="i_out")
     filtered.set_defaults(run=command_filter)

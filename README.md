@@ -23,7 +23,72 @@ cycles of the 100 kHz clock after enable, so start-up is not slowed by the filte
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor netlists with junction areas and estimated
+wire loads, no extracted layout), from one `signoff run signoff/dolquietref.toml` on the circuits
+of commit 23583f6, which ended SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low). The worst
+value is given with its corner.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| noise, 10 Hz to 100 kHz | at most 80 uV | 56.9 uV | fast_hot | met on the schematic, not yet with the multiplier extracted |
+| shift, bypass closed to filter active | at most 3 mV | 0.23 mV | fast_hot | met |
+| tc, box method, 1.8 V | at most 60 ppm/C | 38.7 ppm/C | fast_hot | met |
+| startup, within 1 mV | at most 3 ms | 0.99 ms | slow_cold | met |
+| psr at 10 kHz | at least 40 dB | 46.4 dB | slow_cold | met |
+| spread, 3 sigma (model) | at most 2% | | | open: the model is not built |
+| idd | at most 40 uA | 27.1 uA | tt | met |
+| noise_10k (stretch) | at most 100 nV/rtHz | 113.4 nV/rtHz | fast_hot | missed, stretch |
+| noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | | | open: the model is not built |
+| vout_typical | 1.188 to 1.212 V | 1.2004 V | tt | met |
+| vout | 1.164 to 1.236 V | 1.1942 V | slow_cold | met |
+| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0040 | tt | met |
+| pm_core, filter active | at least 45 deg | 53.9 deg | fast_hot | met |
+| pm_core_bypass | at least 45 deg | 61.7 deg | fast_hot | met |
+| pm_ccii | at least 45 deg | 55.0 deg | fast_hot | met |
+| pm_mult | at least 45 deg | 57.0 deg | slow_cold | met |
+| filter_peaking | at most 1 dB | 0 dB | all | met |
+| start_bias, within 5% | at most 1 ms | 0.0067 ms | tt | met |
+| start_core, within 1% | at most 1 ms | 0.77 ms | slow_cold | met |
+| model_noise | at most 1.5 dB | | | open: the model is not built |
+| logic_failures, logic_checks, logic_reset | 0, at least 1, 0 | | | open: the logic bench is not built |
+| flow_violations and the four slacks | 0, at least 0 ns | | | open: the flow is not built |
+
+C_eq at 1 kHz is 2.15 nF at tt (2.35 nF slow_cold, 1.95 nF fast_hot) and 0.115 nF at 100 kHz.
+The planted fault (OTA4's inputs swapped) turns pm_mult negative and is caught. doc/results.rst
+gives every figure at every corner, the runs outside sign-off and what was not run.
+
+## Design
+
+The core is a Kuijk bandgap. Its two-stage Miller op-amp (pfet_01v8_lvt input pair) drives `top`
+at about 1.236 V, and `vbg` is a tap of a divider from `top`, which sets 1.200 V at the TC-flat
+point of the kit's pnp. Q1 and Q2 are 4 and 96 units of pnp_05v5_W0p68L0p68 in a common-centroid
+array. That small unit has about 1/300 of the base-current flicker power of the 3.4 um unit at these
+currents, and the 1:24 ratio lowers the gain on the op-amp's noise and offset to about 7. A
+weak-inversion beta multiplier makes every bias, and the start-up circuit is re-armed while en is
+low.
+
+In the multiplier the X and Z stages of the CCII are degenerated common-source sinks that share one
+gate, driven through a follower, with 3 kohm of res_high_po in series with the base capacitor to damp
+the X terminal. OTA1 and OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that
+the noise of that level cancels along the chain. OTA4 is single-ended, and its out+ collects both
+halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
+sits at the Z node near 15 kHz, which keeps the multiplier loop's crossover near 70 kHz, below the
+X terminal's resonance with C. C_eq is therefore about 2.2 nF at 1 kHz and falls above 15 kHz.
+
+The plan was changed in these places by the first cut:
+
+| Plan | Built | Reason |
+|---|---|---|
+| Q1 and Q2 of pnp_05v5_W3p40L3p40, N = 8 | 4 and 96 units of pnp_05v5_W0p68L0p68, N = 24 | pnp flicker noise (doc/attempts/core_noise.rst) |
+| op-amp drives vbg | op-amp drives top, vbg is a divider tap with about 10 kohm source impedance | 1.200 V at the TC-flat point of the kit's pnp |
+| filter resistor in res_xhigh_po | res_high_po_0p35, l = 79.4 | the behavioural body of res_xhigh_po in ngspice makes no thermal noise and gives false operating points (doc/failures) |
+| chain pole at 150 to 250 kHz | at the Z node, near 15 kHz | multiplier loop margin against the X terminal's resonance |
+| OTA4 with differential outputs and a dummy load | single-ended, out+ collects both halves | headroom above vout and M as a device ratio |
+| CCII X stage class AB | class A sinks, sourcing limited to about 160 nA | headroom at the 0.6 to 0.9 V levels of X and Z |
+| vref_y filtered only | its filter is shorted while byp is high | vref_y settles before the bypass opens (doc/failures/vref-y-settling.rst) |
+
+These changes have not yet had a design review of their own, which signoff/pending lists.
 
 ## Pins
 
