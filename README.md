@@ -111,7 +111,8 @@ Icarus Verilog, make and Python 3 with NumPy, with the SKY130 kit under `$PDK_RO
     make reference    # the reference at tt: vout, C_eq at 1 kHz and 100 kHz, integrated noise
     make check        # the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command, and `.ci/run` installs the Python packages and calls it. Its last
+`make check` is the test command, and `.ci/run` installs the Python packages and calls it. On a
+clean clone on 8 cores `.ci/run` took 94 s. Its last
 line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open rows in signoff/pending, which `make check` prints first.
 
