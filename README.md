@@ -15,7 +15,7 @@ cycles of the 100 kHz clock after enable, so start-up is not slowed by the filte
     biasgen ─ib─> bgr_opamp ──top                vref_y ─> Y  ccii  Z ──> OTA1, OTA2 ──> OTA3, OTA4
        │  (startup)   ▲ ▲      │                            X                           │ out+
        │           bgr_core ───┴─ vbg (tap)                 │ 3 kohm                    │
-       │ trim[2:0] ─> Q1, 8·Q2,   │                         C 100 pF MIM                │
+       │ trim[2:0] ─> Q1x4, Q2x96 │                         C 100 pF MIM                │
        │              R1, R2      └─── R 80 kohm ───────────┴──── vout ─────────────────┘
        │                          └── bypass (PMOS + 10 kohm) ┘    │  ├─ C_hf (MOS) to vss
   en ──┴──> dolquietref_seq (clk 100 kHz) ── byp                   └─> 2 pF buffer gate
