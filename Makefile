@@ -33,8 +33,9 @@ OUTSIDE := benches/outside/crossings.toml
 
 reenable: logic
 	for corner in slow_cold fast_hot; do \
-	  signoff sim $(OUTSIDE) reenable_20u --corner $$corner --samples 0; \
-	  signoff sim $(OUTSIDE) reenable_1m --corner $$corner --samples 0; \
+	  for low in 20u 1m; do \
+	    signoff sim $(OUTSIDE) reenable --corner $$corner --samples 0 --at tlow=$$low; \
+	  done; \
 	done
 
 crossings: logic

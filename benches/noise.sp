@@ -13,7 +13,6 @@ xload vout 0 gate_load
 * start the solver near the working point, away from false solutions of res_xhigh_po
 .nodeset v(xdut.xref.vbg)=1.2 v(vout)=1.2 v(xdut.top)=1.236
 
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,11 +1,11 @@
-dolquietref re-enable with the supply up, en low for 1m
+dolquietref re-enable with the supply up, en low for tlow (given by --at tlow=...)
 .include $ROOT/benches/harness.spice
 .include $ROOT/circuits/dolquietref.spice
 .options reltol=1e-5
 
 * supply ramp, enable, disable at 1.5 ms, enable again
 vdd vdd 0 pwl(0 0 10u {vdd})
-ven en_src 0 pwl(0 0 20u 0 20.03u {vdd} 1.5m {vdd} 1.50003m 0 {1.5m+1m} 0 {1.50003m+1m} {vdd})
+ven en_src 0 pwl(0 0 20u 0 20.03u {vdd} 1.5m {vdd} 1.50003m 0 {1.5m+tlow} 0 {1.50003m+tlow} {vdd})
 ren en_src en_pin 1k
 cen en_pin 0 2p
 rtrim2 vdd trim2 1k
