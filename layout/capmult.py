@@ -203,12 +203,12 @@ def resistor(length, height):
     return Item.make(name, "r", build)
 
 
-def mim_plates(draw, columns, rows, width, length, gap):
+def mim_plates(draw, columns, rows, width, length, gap, x=0.0, y=0.0):
     """capm units over one met3 bottom plate, with the top plates joined in met4"""
     pitch_x, pitch_y = width + gap, length + gap
     for i in range(columns):
         for j in range(rows):
-            x0, y0 = i * pitch_x, j * pitch_y
+            x0, y0 = x + i * pitch_x, y + j * pitch_y
             draw.box("capm", x0, y0, x0 + width, y0 + length)
             draw.box("met4", x0 + MIM_TOP_INSET, y0 + MIM_TOP_INSET,
                      x0 + width - MIM_TOP_INSET, y0 + length - MIM_TOP_INSET)
@@ -223,9 +223,9 @@ def mim_plates(draw, columns, rows, width, length, gap):
                 draw.box("met4", x0 + width - 1, y0 + length / 2 - 1, x0 + pitch_x + 1, y0 + length / 2 + 1)
             if j + 1 < rows:
                 draw.box("met4", x0 + width / 2 - 1, y0 + length - 1, x0 + width / 2 + 1, y0 + pitch_y + 1)
-    right = columns * pitch_x - gap
-    upper = rows * pitch_y - gap
-    draw.box("met3", -MIM_MARGIN, -MIM_MARGIN, right + MIM_MARGIN, upper + MIM_MARGIN)
+    right = x + columns * pitch_x - gap
+    upper = y + rows * pitch_y - gap
+    draw.box("met3", x - MIM_MARGIN, y - MIM_MARGIN, right + MIM_MARGIN, upper + MIM_MARGIN)
     return right, upper
 
 
@@ -339,3 +339,281 @@ class Strip:
         else:
             draw.square("via1", x, y, 0.15)
             draw.box("met2", x - DROP_W / 2, y - 0.2, x + DROP_W / 2, y + 0.2)
+
+
+def split(width):
+    return max(1, math.ceil(width / 10 - 1e-9))
+
+
+def centroid(first, second):
+    """a pair in halves, ABBA; each maker takes the width of one half"""
+    return [first(), second(), second(), first()]
+
+
+# capmult_bias
+UNIT_W, UNIT_L = 1, 4               # every nbias diode, tail and sink unit
+BIAS_DIODES = 6
+PBIAS_W, PBIAS_L = 4, 20            # pbias sources, two in series
+PCAS_W, PCAS_L = 0.42, 20
+NCAS_W, NCAS_L = 1, 20
+OUTTOP_W, OUTTOP_L = 1, 10
+OUTBOT_W, OUTBOT_L = 2, 1
+CMPAIR_W, CMPAIR_L = 20, 8
+CMDEG_L, CMTAIL_L = 766, 1312
+
+# ccii
+CCII_TAILS = 12
+CCII_PAIR_W, CCII_PAIR_L = 80, 2
+CASIN_W, CASIN_L = 20, 1
+CCII_LOAD_W, CCII_LOAD_L = 40, 2
+FOLLOW_W, FOLLOW_L = 24, 1
+FOLLOW_SINKS = 4
+SINK_CAS_W, SINK_CAS_L = 8, 1
+SINK_W, SINK_L = 20, 10
+SINK_DEG_L = 1094
+BYP_W, BYP_L = 30, 20
+SRC_W, SRC_L = 4, 20
+SRC_CAS_W, SRC_CAS_L = 2, 1
+
+# ota_degenerated
+DEG_PAIR_W, DEG_PAIR_L = 20, 8
+DEG_R_L = 766
+DEG_LOAD_W, DEG_LOAD_L = 8, 20
+OTA2_COUNT = 5
+
+# ota
+OTA_PAIR_W, OTA_PAIR_L = 20, 4
+OTA_LOAD_W, OTA_LOAD_L = 4, 6
+OTA_MIRROR_W, OTA_MIRROR_L = 2, 20
+
+# ota_do
+DO_TAILS = 8
+DO_PAIR_UNITS = 4
+DO_PAIR_W, DO_PAIR_L = 20, 4
+DO_LOAD_W, DO_LOAD_L = 20, 1
+DO_CAS_W, DO_CAS_L = 8, 1
+DO_NCAS_W, DO_NCAS_L = 4, 1
+DO_MIRROR_W, DO_MIRROR_L = 8, 20
+
+# capmult
+DAMP_L = 3.3
+BASE_COLUMNS, BASE_ROWS = 5, 4
+BASE_W = BASE_L = 50
+BASE_GAP = 1.5
+HF_COUNT = 24
+HF_PER_STRIP = 8
+HF_W, HF_L = 50, 20
+ZPOLE_COUNT, ZPOLE_W = 2, 46
+HOLD_COUNT, HOLD_W, HOLD_L = 3, 50, 20
+
+PORTS = ["vdd", "vss", "vout", "iout", "vref_y", "ib", "x", "xf"]
+
+
+def unit(d, g):
+    return nfet(d, g, VSS, UNIT_W, UNIT_L)
+
+
+def bias_block():
+    n = "bias.".__add__
+    first = [unit("ib", "ib") for _ in range(BIAS_DIODES)]
+    first += [unit("pbias", "ib"), unit("pcas", "ib"), unit("pcas_out", "ib")]
+    first += [
+        nfet("ncas", "ncas", n("ndiode_mid1"), NCAS_W, NCAS_L),
+        nfet(n("ndiode_mid1"), "ncas", n("ndiode_mid2"), NCAS_W, NCAS_L),
+        nfet(n("ndiode_mid2"), "ncas", VSS, NCAS_W, NCAS_L),
+        nfet("vcm", "vcm", n("cm_source"), CMPAIR_W, CMPAIR_L, split(CMPAIR_W)),
+        res(n("cm_source"), n("cm_tail"), CMDEG_L, 20),
+    ]
+    second = [
+        pfet("pbias", "pbias", n("pdiode_mid"), PBIAS_W, PBIAS_L),
+        pfet(n("pdiode_mid"), "pbias", VDD, PBIAS_W, PBIAS_L),
+        pfet("pcas", "pcas", VDD, PCAS_W, PCAS_L),
+        pfet("ncas", "pbias", n("nsource_mid"), PBIAS_W, PBIAS_L),
+        pfet(n("nsource_mid"), "pbias", VDD, PBIAS_W, PBIAS_L),
+        pfet(n("outcas_mid"), "pcas_out", VDD, OUTTOP_W, OUTTOP_L),
+        pfet("pcas_out", "pcas_out", n("outcas_mid"), OUTBOT_W, OUTBOT_L),
+        pfet("vcm", "pbias", n("cmsource_mid"), PBIAS_W, PBIAS_L),
+        pfet(n("cmsource_mid"), "pbias", VDD, PBIAS_W, PBIAS_L),
+        res(n("cm_tail"), VSS, CMTAIL_L, 20),
+    ]
+    return [first, second]
+
+
+def ccii_block():
+    n = "ccii.".__add__
+    half = CCII_PAIR_W / 2
+    load = CCII_LOAD_W / 2
+    first = [unit(n("tail"), "ib") for _ in range(CCII_TAILS)]
+    first += centroid(lambda: nfet(n("mirror_low"), "xf", n("tail"), half, CCII_PAIR_L, split(half)),
+                      lambda: nfet(n("stage"), "vref_y", n("tail"), half, CCII_PAIR_L, split(half)))
+    first += [nfet(n("mirror"), "ncas", n("mirror_low"), CASIN_W, CASIN_L, split(CASIN_W))]
+    first += [nfet(VDD, n("stage"), n("gate"), FOLLOW_W, FOLLOW_L, split(FOLLOW_W))]
+    first += [unit(n("gate"), "ib") for _ in range(FOLLOW_SINKS)]
+    first += centroid(lambda: pfet(n("mirror"), n("mirror"), VDD, load, CCII_LOAD_L, split(load)),
+                      lambda: pfet(n("stage"), n("mirror"), VDD, load, CCII_LOAD_L, split(load)))
+
+    # x and z copies in common centroid, the sources as stacks
+    second = centroid(lambda: nfet("x", "ncas", n("sinkx_drain"), SINK_CAS_W / 2, SINK_CAS_L),
+                      lambda: nfet("z", "ncas", n("sinkz_drain"), SINK_CAS_W / 2, SINK_CAS_L))
+    second += centroid(lambda: nfet(n("sinkx_drain"), n("gate"), n("sinkx_low"), SINK_W / 2, SINK_L),
+                       lambda: nfet(n("sinkz_drain"), n("gate"), n("sinkz_low"), SINK_W / 2, SINK_L))
+    second += [
+        res(n("sinkx_low"), n("degx_mid"), SINK_DEG_L / 2, BYP_W),
+        res(n("sinkz_low"), n("degz_mid"), SINK_DEG_L / 2, BYP_W),
+        res(n("degz_mid"), VSS, SINK_DEG_L / 2, BYP_W),
+        res(n("degx_mid"), VSS, SINK_DEG_L / 2, BYP_W),
+        nfet(VSS, n("sinkx_low"), VSS, BYP_W, BYP_L),
+        nfet(VSS, n("sinkz_low"), VSS, BYP_W, BYP_L),
+        pfet(n("sx"), "pbias", n("srcx_mid"), SRC_W, SRC_L),
+        pfet(n("sz"), "pbias", n("srcz_mid"), SRC_W, SRC_L),
+        pfet(n("srcz_mid"), "pbias", VDD, SRC_W, SRC_L),
+        pfet(n("srcx_mid"), "pbias", VDD, SRC_W, SRC_L),
+    ]
+    second += centroid(lambda: pfet("x", "pcas", n("sx"), SRC_CAS_W / 2, SRC_CAS_L),
+                       lambda: pfet("z", "pcas", n("sz"), SRC_CAS_W / 2, SRC_CAS_L))
+    return [first, second]
+
+
+def ota_degenerated(name, inp, inn, out):
+    n = f"{name}.".__add__
+    half = DEG_PAIR_W / 2
+    row = [unit(n("tail"), "ib") for _ in range(2)]
+    row += centroid(lambda: nfet(n("drain_a"), inp, n("source_a"), half, DEG_PAIR_L, split(half)),
+                    lambda: nfet(out, inn, n("source_b"), half, DEG_PAIR_L, split(half)))
+    row += [
+        res(n("source_a"), n("dega_mid"), DEG_R_L / 2, 10),
+        res(n("source_b"), n("degb_mid"), DEG_R_L / 2, 10),
+        res(n("degb_mid"), n("tail"), DEG_R_L / 2, 10),
+        res(n("dega_mid"), n("tail"), DEG_R_L / 2, 10),
+        pfet(n("drain_a"), n("drain_a"), n("load_mid"), DEG_LOAD_W, DEG_LOAD_L),
+        pfet(out, n("drain_a"), n("copy_mid"), DEG_LOAD_W, DEG_LOAD_L),
+        pfet(n("copy_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
+        pfet(n("load_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
+    ]
+    return [row]
+
+
+def ota(name, inp, inn, out):
+    n = f"{name}.".__add__
+    half = OTA_PAIR_W / 2
+    row = [unit(n("tail"), "ib") for _ in range(2)]
+    row += centroid(lambda: nfet(n("drain_a"), inp, n("tail"), half, OTA_PAIR_L, split(half)),
+                    lambda: nfet(n("drain_b"), inn, n("tail"), half, OTA_PAIR_L, split(half)))
+    row += [
+        nfet(n("mirror"), n("mirror"), n("mirror_mid"), OTA_MIRROR_W, OTA_MIRROR_L),
+        nfet(out, n("mirror"), n("sink_mid"), OTA_MIRROR_W, OTA_MIRROR_L),
+        nfet(n("sink_mid"), n("mirror"), VSS, OTA_MIRROR_W, OTA_MIRROR_L),
+        nfet(n("mirror_mid"), n("mirror"), VSS, OTA_MIRROR_W, OTA_MIRROR_L),
+    ]
+
+    # diode loads and their copies as stacks, all four about one centre
+    def stack(top, gate, middle):
+        return (pfet(top, gate, middle, OTA_LOAD_W, OTA_LOAD_L), pfet(middle, gate, VDD, OTA_LOAD_W, OTA_LOAD_L))
+
+    loada = stack(n("drain_a"), n("drain_a"), n("loada_mid"))
+    loadb = stack(n("drain_b"), n("drain_b"), n("loadb_mid"))
+    copya = stack(out, n("drain_a"), n("copya_mid"))
+    copyb = stack(n("mirror"), n("drain_b"), n("copyb_mid"))
+    row += [loada[0], loadb[0], copya[0], copyb[0], copyb[1], copya[1], loadb[1], loada[1]]
+    return [row]
+
+
+def ota_do(name, inp, inn, outp, pcas, ncas):
+    n = f"{name}.".__add__
+    row = [unit(n("tail"), "ib") for _ in range(DO_TAILS)]
+    for _ in range(DO_PAIR_UNITS // 2):
+        row += centroid(lambda: nfet(n("drain_a"), inp, n("tail"), DO_PAIR_W, DO_PAIR_L, split(DO_PAIR_W)),
+                        lambda: nfet(n("drain_b"), inn, n("tail"), DO_PAIR_W, DO_PAIR_L, split(DO_PAIR_W)))
+    row += centroid(lambda: nfet(n("mirror"), ncas, n("mirror_low"), DO_NCAS_W / 2, DO_NCAS_L),
+                    lambda: nfet(outp, ncas, n("sink_low"), DO_NCAS_W / 2, DO_NCAS_L))
+    row += [
+        nfet(n("mirror_low"), n("mirror"), n("mirror_mid"), DO_MIRROR_W, DO_MIRROR_L),
+        nfet(n("sink_low"), n("mirror"), n("sink_mid"), DO_MIRROR_W, DO_MIRROR_L),
+        nfet(n("sink_mid"), n("mirror"), VSS, DO_MIRROR_W, DO_MIRROR_L),
+        nfet(n("mirror_mid"), n("mirror"), VSS, DO_MIRROR_W, DO_MIRROR_L),
+    ]
+    half = DO_LOAD_W / 2
+
+    def load(drain, gate):
+        return lambda: pfet(drain, gate, VDD, half, DO_LOAD_L, split(half))
+
+    loada, loadb = load(n("drain_a"), n("drain_a")), load(n("drain_b"), n("drain_b"))
+    copya, copyb = load(n("source_a"), n("drain_a")), load(n("source_b"), n("drain_b"))
+    row += [make() for make in (loada, loadb, copya, copyb, copyb, copya, loadb, loada)]
+    row += centroid(lambda: pfet(outp, pcas, n("source_a"), DO_CAS_W / 2, DO_CAS_L),
+                    lambda: pfet(n("mirror"), pcas, n("source_b"), DO_CAS_W / 2, DO_CAS_L))
+    return [row]
+
+
+def chain_block():
+    row = [res("x", "bottom", DAMP_L, 2)]
+    row += [cap("z", "vcm", ZPOLE_W, ZPOLE_W) for _ in range(ZPOLE_COUNT)]
+    row += [nfet(VSS, "vcm", VSS, HOLD_W, HOLD_L) for _ in range(HOLD_COUNT)]
+    return [row]
+
+
+def build():
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("capmult")
+    draw = Drawing(top)
+
+    rows = chain_block() + ota("ota3", "vcm", "v4", "v4")
+    rows += ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
+    rows += ota_degenerated("ota1", "vcm", "z", "z")
+    for k in range(OTA2_COUNT):
+        rows += ota_degenerated(f"ota2{'abcde'[k]}", "vcm", "z", "v4")
+    rows += ccii_block() + bias_block()
+
+    strips, y = [], 0.0
+    for parts in rows:
+        strips.append(Strip(top, y, parts))
+        y += strips[-1].height + STRIP_GAP
+
+    # c_hf under the base capacitor, wired in met1 below its met3 plate
+    base_y = y + 2.0
+    hf = [nfet(VSS, "vout", VSS, HF_W, HF_L) for _ in range(HF_COUNT)]
+    for k in range(0, HF_COUNT, HF_PER_STRIP):
+        strips.append(Strip(top, y, hf[k:k + HF_PER_STRIP], track="met1"))
+        y += strips[-1].height + STRIP_GAP
+    right, upper = mim_plates(draw, BASE_COLUMNS, BASE_ROWS, BASE_W, BASE_L, BASE_GAP, 0.0, base_y)
+
+    # spines
+    where = {}
+    for strip in strips:
+        for net in strip.tracks:
+            where.setdefault(net, []).append(strip.tracks[net])
+    spined = sorted({net for net, ys in where.items() if len(ys) > 1} | set(PORTS) | {"bottom"})
+    start = max(max(s.right for s in strips), right) + 4.0
+    spines = {net: start + k * SPINE_PITCH for k, net in enumerate(spined)}
+    for strip in strips:
+        strip.wire(spines)
+
+    # base capacitor tabs: top plate in met4, bottom plate in met3
+    vout_y = base_y + BASE_L / 2
+    bottom_y = base_y + BASE_L + BASE_GAP + BASE_L / 2
+    draw.box("met4", right - 2.0, vout_y - 1.0, spines["vout"] + 0.3, vout_y + 1.0)
+    draw.via3_pad(spines["vout"], vout_y)
+    draw.via2_pad(spines["vout"], vout_y)
+    draw.box("met3", right, bottom_y - 1.0, spines["bottom"] + 0.3, bottom_y + 1.0)
+    draw.via2_pad(spines["bottom"], bottom_y)
+    where.setdefault("vout", []).append(vout_y)
+    where.setdefault("bottom", []).append(bottom_y)
+
+    for net, x in spines.items():
+        low, high = min(where[net]) - 0.3, max(where[net]) + 0.3
+        draw.box("met2", x - SPINE_W / 2, low, x + SPINE_W / 2, high)
+        if net in PORTS:
+            draw.label("met2", net, x, high - 0.2)
+
+    lib.add(top, *top.dependencies(True))
+    return lib
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/capmult.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
