@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings clean
+.PHONY: all gmid reference check test signoff reenable crossings clean layout layout-png
 
 all: gmid logic
 
@@ -18,15 +18,23 @@ reference: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/capmult.toml
 
 check: test signoff
 
 clean:
 	rm -rf build
+
+# multiplier layout and its picture
+layout:
+	$(PYTHON) layout/capmult.py build/layout/capmult.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/layout/capmult.gds doc/capmult_layout.png
 
 # runs outside sign-off, recorded in doc/results.rst
 OUTSIDE := benches/outside/crossings.toml
