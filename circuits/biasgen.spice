@@ -26,8 +26,11 @@ xrb4 rb3 vss vss sky130_fd_pr__res_high_po_0p69 l=155
 xoffp bias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn gate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* multiplier bias, 1 ua
-xmult ib_mult bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* multiplier bias, 1 ua, four copies so that their mismatch averages
+xmult1 ib_mult bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmult2 ib_mult bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmult3 ib_mult bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmult4 ib_mult bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * quiet level, diode at 0.5 ua and gm/id 18
 * The filter pole is near 150 Hz with 16 Mohm and 64 pF of gate capacitance.
