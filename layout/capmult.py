@@ -351,15 +351,15 @@ def centroid(first, second):
 
 
 # capmult_bias
-UNIT_W, UNIT_L = 1, 4               # every nbias diode, tail and sink unit
-BIAS_DIODES = 6
+UNIT_W, UNIT_L = 2, 8               # every nbias diode, tail and sink unit
+BIAS_DIODES = 5
 PBIAS_W, PBIAS_L = 4, 20            # pbias sources, two in series
 PCAS_W, PCAS_L = 0.42, 20
 NCAS_W, NCAS_L = 1, 20
 OUTTOP_W, OUTTOP_L = 1, 10
 OUTBOT_W, OUTBOT_L = 2, 1
 CMPAIR_W, CMPAIR_L = 20, 8
-CMDEG_L, CMTAIL_L = 766, 1312
+CMDEG_L, CMTAIL_L = 766, 750
 
 # ccii
 CCII_TAILS = 12
@@ -401,7 +401,7 @@ BASE_COLUMNS, BASE_ROWS = 5, 4
 BASE_W = BASE_L = 50
 BASE_GAP = 1.5
 HF_COUNT = 24
-HF_PER_STRIP = 8
+GATES_PER_STRIP = 9
 HF_W, HF_L = 50, 20
 ZPOLE_COUNT, ZPOLE_W = 2, 46
 HOLD_COUNT, HOLD_W, HOLD_L = 3, 50, 20
@@ -545,37 +545,40 @@ def ota_do(name, inp, inn, outp, pcas, ncas):
     return [row]
 
 
-def chain_block():
-    row = [res("x", "bottom", DAMP_L, 2)]
-    row += [cap("z", "vcm", ZPOLE_W, ZPOLE_W) for _ in range(ZPOLE_COUNT)]
-    row += [nfet(VSS, "vcm", VSS, HOLD_W, HOLD_L) for _ in range(HOLD_COUNT)]
-    return [row]
-
-
 def build():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell("capmult")
     draw = Drawing(top)
 
-    rows = chain_block() + ota("ota3", "vcm", "v4", "v4")
-    rows += ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
+    conveyor = ccii_block()
+    conveyor[1].append(res("x", "bottom", DAMP_L, 2))
+    rows = ota("ota3", "vcm", "v4", "v4") + ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
     rows += ota_degenerated("ota1", "vcm", "z", "z")
     for k in range(OTA2_COUNT):
         rows += ota_degenerated(f"ota2{'abcde'[k]}", "vcm", "z", "v4")
-    rows += ccii_block() + bias_block()
+    rows += conveyor + bias_block()
 
     strips, y = [], 0.0
     for parts in rows:
         strips.append(Strip(top, y, parts))
         y += strips[-1].height + STRIP_GAP
 
-    # c_hf under the base capacitor, wired in met1 below its met3 plate
+    # c_hf and the vcm holding gates under the base capacitor, wired in met1 below its plate
     base_y = y + 2.0
-    hf = [nfet(VSS, "vout", VSS, HF_W, HF_L) for _ in range(HF_COUNT)]
-    for k in range(0, HF_COUNT, HF_PER_STRIP):
-        strips.append(Strip(top, y, hf[k:k + HF_PER_STRIP], track="met1"))
+    gates = [nfet(VSS, "vout", VSS, HF_W, HF_L) for _ in range(HF_COUNT)]
+    gates += [nfet(VSS, "vcm", VSS, HOLD_W, HOLD_L) for _ in range(HOLD_COUNT)]
+    for k in range(0, len(gates), GATES_PER_STRIP):
+        strips.append(Strip(top, y, gates[k:k + GATES_PER_STRIP], track="met1"))
         y += strips[-1].height + STRIP_GAP
     right, upper = mim_plates(draw, BASE_COLUMNS, BASE_ROWS, BASE_W, BASE_L, BASE_GAP, 0.0, base_y)
+
+    # z pole beside the base capacitor, below the base capacitor's tabs
+    y = base_y - 1.0
+    for _ in range(ZPOLE_COUNT):
+        strips.append(Strip(top, y, [cap("z", "vcm", ZPOLE_W, ZPOLE_W)], x=right + 4.0))
+        y += strips[-1].height + STRIP_GAP
+    centres = [base_y + j * (BASE_L + BASE_GAP) + BASE_L / 2 for j in range(BASE_ROWS)]
+    bottom_y, vout_y = [c for c in centres if c > y + 2.0][:2]
 
     # spines
     where = {}
@@ -589,8 +592,6 @@ def build():
         strip.wire(spines)
 
     # base capacitor tabs: top plate in met4, bottom plate in met3
-    vout_y = base_y + BASE_L / 2
-    bottom_y = base_y + BASE_L + BASE_GAP + BASE_L / 2
     draw.box("met4", right - 2.0, vout_y - 1.0, spines["vout"] + 0.3, vout_y + 1.0)
     draw.via3_pad(spines["vout"], vout_y)
     draw.via2_pad(spines["vout"], vout_y)
