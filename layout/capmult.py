@@ -32,10 +32,10 @@ TAB = 2.0           # mim tabs reach past the bottom plate by more than capm.2b_
 PAD = 0.32
 
 # wiring, um
-TRACK_PITCH = 1.0
+TRACK_PITCH = 0.7
 TRACK_W = 0.4
 DROP_W = 0.3
-SPINE_PITCH = 1.0
+SPINE_PITCH = 0.8
 SPINE_W = 0.4
 GAP_SAME = 1.0
 GAP_OTHER = 2.0
@@ -100,6 +100,23 @@ class Drawing:
         return top
 
 
+    def row(self, x0, x1, y, via):
+        """licon, li, mcon and met1 along a strip of diffusion; returns the height of the via1 at via"""
+        count = max(1, int((x1 - x0 - 0.16 - 0.17) / 0.34 + 1e-9) + 1)
+        first = (x0 + x1) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square("licon", first + k * 0.34, y, 0.17)
+        li0, li1 = first - 0.165, first + (count - 1) * 0.34 + 0.165
+        self.box("li", li0, y - 0.085, li1, y + 0.085)
+        cuts = max(1, int((li1 - li0 - 0.17) / 0.36 + 1e-9) + 1)
+        low = (li0 + li1) / 2 - (cuts - 1) * 0.18
+        for k in range(cuts):
+            self.square("mcon", low + k * 0.36, y, 0.17)
+        self.box("met1", min(low - 0.145, via - PAD / 2), y - 0.15, max(low + (cuts - 1) * 0.36 + 0.145, via + PAD / 2), y + 0.15)
+        self.via1_pad(via, y)
+        return y
+
+
 class Item:
     """A drawn device in its own cell, with pins (terminal, x, y) at the via1 pads that lead up"""
 
@@ -125,6 +142,8 @@ class Item:
 
 def mos(kind, width, length, fingers=1):
     """nfet_01v8 or pfet_01v8 with its own body tap at the left; terminals d g s b"""
+    if fingers == 1 and width >= 1 and length > 2 * width:
+        return mos_long(kind, width, length)
     finger = snap(width / fingers)
     name = f"{kind}fet_w{finger:g}_l{length:g}_f{fingers}".replace(".", "p")
 
@@ -163,6 +182,42 @@ def mos(kind, width, length, fingers=1):
         item.width = taps[-1] + TAP_W if len(taps) > 1 else x1
         item.height = contact + PAD / 2
         item.diff_top = finger
+
+    return Item.make(name, kind, build)
+
+
+def mos_long(kind, width, length):
+    """a long single gate turned across the row: source below, drain above, gate contact at the right"""
+    name = f"{kind}fet_w{width:g}_l{length:g}_long".replace(".", "p")
+
+    def build(item):
+        draw = item.draw
+        x0 = TAP_W + TAP_GAP
+        x1 = x0 + width
+        top = 2 * SD + length
+        draw.box("diff", x0, 0, x1, top)
+        body, channel = ("nsdm", "psdm") if kind == "p" else ("psdm", "nsdm")
+        draw.box(channel, x0 - 0.125, -0.125, x1 + 0.125, top + 0.125)
+        draw.box("tap", 0, 0, TAP_W, top)
+        draw.box(body, -0.125, -0.125, TAP_W + 0.125, top + 0.125)
+        item.pins.append(("b", TAP_W / 2, draw.column(TAP_W / 2, 0, top)))
+        item.pins.append(("s", x1 - 0.25, draw.row(x0, x1, SD / 2, x1 - 0.25)))
+        item.pins.append(("d", x0 + 0.25, draw.row(x0, x1, top - SD / 2, x0 + 0.25)))
+        head = x1 + HEAD + 0.085
+        draw.box("poly", x0 - ENDCAP, SD, head + 0.165, SD + length)
+        count = min(4, int((length - 0.1 - 0.17) / 0.34 + 1e-9) + 1)
+        upper = SD + length - 0.25
+        for j in range(count):
+            draw.square("licon", head, upper - j * 0.34, 0.17)
+        lowest = upper - (count - 1) * 0.34
+        draw.box("li", head - 0.085, lowest - 0.165, head + 0.085, upper + 0.165)
+        draw.box("npc", head - 0.185, lowest - 0.185, head + 0.185, upper + 0.185)
+        draw.square("mcon", head, upper, 0.17)
+        draw.via1_pad(head, upper)
+        item.pins.append(("g", head, upper))
+        item.width = head + 0.3
+        item.height = top + 0.1
+        item.diff_top = top
 
     return Item.make(name, kind, build)
 
@@ -481,10 +536,10 @@ def ota_degenerated(name, inp, inn, out):
     row += centroid(lambda: nfet(n("drain_a"), inp, n("source_a"), half, DEG_PAIR_L, split(half)),
                     lambda: nfet(out, inn, n("source_b"), half, DEG_PAIR_L, split(half)))
     row += [
-        res(n("source_a"), n("dega_mid"), DEG_R_L / 2, 10),
-        res(n("source_b"), n("degb_mid"), DEG_R_L / 2, 10),
-        res(n("degb_mid"), n("tail"), DEG_R_L / 2, 10),
-        res(n("dega_mid"), n("tail"), DEG_R_L / 2, 10),
+        res(n("source_a"), n("dega_mid"), DEG_R_L / 2, 30),
+        res(n("source_b"), n("degb_mid"), DEG_R_L / 2, 30),
+        res(n("degb_mid"), n("tail"), DEG_R_L / 2, 30),
+        res(n("dega_mid"), n("tail"), DEG_R_L / 2, 30),
         pfet(n("drain_a"), n("drain_a"), n("load_mid"), DEG_LOAD_W, DEG_LOAD_L),
         pfet(out, n("drain_a"), n("copy_mid"), DEG_LOAD_W, DEG_LOAD_L),
         pfet(n("copy_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
@@ -552,11 +607,14 @@ def build():
 
     conveyor = ccii_block()
     conveyor[1].append(res("x", "bottom", DAMP_L, 2))
-    rows = ota("ota3", "vcm", "v4", "v4") + ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
-    rows += ota_degenerated("ota1", "vcm", "z", "z")
+    bias = bias_block()
+    rows = [ota("ota3", "vcm", "v4", "v4")[0] + conveyor[0], conveyor[1]]
+    rows += ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
+    rows += [bias[0] + bias[1]]
+    chain = ota_degenerated("ota1", "vcm", "z", "z")
     for k in range(OTA2_COUNT):
-        rows += ota_degenerated(f"ota2{'abcde'[k]}", "vcm", "z", "v4")
-    rows += conveyor + bias_block()
+        chain += ota_degenerated(f"ota2{'abcde'[k]}", "vcm", "z", "v4")
+    rows += [sum(chain[k:k + 2], []) for k in range(0, len(chain), 2)]
 
     strips, y = [], 0.0
     for parts in rows:
