@@ -55,8 +55,11 @@ value is given with its corner.
 | flow_violations and the four slacks | 0, at least 0 ns | | | open: the flow is not built |
 
 C_eq at 1 kHz is 2.15 nF at tt (2.35 nF slow_cold, 1.95 nF fast_hot) and 0.115 nF at 100 kHz.
-The planted fault (OTA4's inputs swapped) turns pm_mult negative and is caught. doc/results.rst
-gives every figure at every corner, the runs outside sign-off and what was not run.
+The planted circuit fault (OTA4's inputs swapped) turns pm_mult negative and is caught.
+The multiplier's layout passes DRC and LVS, and its extracted netlist meets its own C_eq row at
+every corner (signoff/capmult.toml, SIGNOFF PASS, 175,918 um2), where the planted layout fault (a
+pair half on the wrong input) is caught by LVS. doc/layout.rst gives the layout's figures, and
+doc/results.rst gives every figure at every corner, the runs outside sign-off and what was not run.
 
 ## Design
 
@@ -106,9 +109,12 @@ The sequencer dolquietref_seq (logic/dolquietref_seq.sv) has the pins clk, en an
 ## Use
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE,
-Icarus Verilog, make and Python 3 with NumPy, with the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog, make and Python 3 with NumPy, gdstk and matplotlib, with the SKY130 kit under
+`$PDK_ROOT`.
 
     make reference    # the reference at tt: vout, C_eq at 1 kHz and 100 kHz, integrated noise
+    make layout       # the multiplier's GDS in build/layout/
+    make layout-png   # its picture in doc/
     make check        # the project's tests, then signoff run on every configuration in signoff/
 
 `make check` is the test command, and `.ci/run` installs the Python packages and calls it. On a
@@ -128,7 +134,8 @@ sign-off. Their results are in doc/results.rst.
 | circuits/ | one block a file: bgr_core, bgr_opamp, bgr_startup, biasgen, ccii, ota, ota_do, capmult, rfilter and the top level dolquietref |
 | logic/ | the start-up sequencer and its make fragment |
 | benches/ | ngspice decks of the sign-off benches and their shared harness; benches/outside/ holds the runs outside sign-off |
+| layout/ | the multiplier's layout script (capmult.py) and its plotter (plot.py) |
 | scripts/ | gm/ID sweeps (gmid.py) and the figures computed from the benches' tables (measure.py) |
-| signoff/ | the sign-off configuration, the locked limits and the open rows |
-| tests/ | tests of the measurement code, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the reference and of the drawn multiplier, the locked limits and the open rows |
+| tests/ | tests of the measurement code and of the layout's common centroids, and the planted faults in tests/faults/ |
 | doc/ | results, design review, design failures and recorded attempts |
