@@ -12,7 +12,6 @@ LAYERS = {
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-VIA_BELOW = {"met1": "via1", "met3": "via2"}
 
 VDD, VSS = "vdd", "vss"
 
@@ -78,41 +77,39 @@ class Drawing:
         self.box("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         self.box("met4", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
-    def column(self, x, y0, y1, pitch=0.34):
-        """licon, li, mcon and met1 up a strip of diffusion or tap; returns the via1 point at its top"""
-        span = y1 - y0 - 0.16
-        count = max(1, int((span - 0.17) / pitch + 1e-9) + 1)
-        first = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    def column(self, x, y0, y1):
+        """licon, li, mcon and met1 up a strip of diffusion or tap; returns the height of the via1 on top"""
+        count = max(1, int((y1 - y0 - 0.33) / 0.34 + 1e-9) + 1)
+        first = (y0 + y1) / 2 - (count - 1) * 0.17
         for k in range(count):
-            self.square("licon", x, first + k * pitch, 0.17)
-        li0, li1 = first - 0.085 - 0.08, first + (count - 1) * pitch + 0.085 + 0.08
-        self.box("li", x - 0.085, li0, x + 0.085, li1)
-        cuts = max(1, int((li1 - li0 - 0.17) / 0.36 + 1e-9) + 1)
-        low = (li0 + li1) / 2 - (cuts - 1) * 0.18
+            self.square("licon", x, first + k * 0.34, 0.17)
+        low, high = first - 0.165, first + (count - 1) * 0.34 + 0.165
+        self.box("li", x - 0.085, low, x + 0.085, high)
+        cuts = max(1, int((high - low - 0.17) / 0.36 + 1e-9) + 1)
+        lowest = (low + high) / 2 - (cuts - 1) * 0.18
         for k in range(cuts):
-            self.square("mcon", x, low + k * 0.36, 0.17)
-        m0, m1 = low - 0.145, low + (cuts - 1) * 0.36 + 0.145
-        if m1 - m0 < PAD:
-            m0, m1 = (m0 + m1 - PAD) / 2, (m0 + m1 + PAD) / 2
-        self.box("met1", x - 0.15, m0, x + 0.15, m1)
-        top = m1 - PAD / 2
-        self.via1_pad(x, top)
-        return top
-
+            self.square("mcon", x, lowest + k * 0.36, 0.17)
+        bottom, top = lowest - 0.145, lowest + (cuts - 1) * 0.36 + 0.145
+        if top - bottom < PAD:
+            bottom, top = (bottom + top - PAD) / 2, (bottom + top + PAD) / 2
+        self.box("met1", x - 0.15, bottom, x + 0.15, top)
+        self.via1_pad(x, top - PAD / 2)
+        return top - PAD / 2
 
     def row(self, x0, x1, y, via):
-        """licon, li, mcon and met1 along a strip of diffusion; returns the height of the via1 at via"""
-        count = max(1, int((x1 - x0 - 0.16 - 0.17) / 0.34 + 1e-9) + 1)
+        """licon, li, mcon and met1 along a strip of diffusion at height y, with its via1 at x = via"""
+        count = max(1, int((x1 - x0 - 0.33) / 0.34 + 1e-9) + 1)
         first = (x0 + x1) / 2 - (count - 1) * 0.17
         for k in range(count):
             self.square("licon", first + k * 0.34, y, 0.17)
-        li0, li1 = first - 0.165, first + (count - 1) * 0.34 + 0.165
-        self.box("li", li0, y - 0.085, li1, y + 0.085)
-        cuts = max(1, int((li1 - li0 - 0.17) / 0.36 + 1e-9) + 1)
-        low = (li0 + li1) / 2 - (cuts - 1) * 0.18
+        left, right = first - 0.165, first + (count - 1) * 0.34 + 0.165
+        self.box("li", left, y - 0.085, right, y + 0.085)
+        cuts = max(1, int((right - left - 0.17) / 0.36 + 1e-9) + 1)
+        leftmost = (left + right) / 2 - (cuts - 1) * 0.18
         for k in range(cuts):
-            self.square("mcon", low + k * 0.36, y, 0.17)
-        self.box("met1", min(low - 0.145, via - PAD / 2), y - 0.15, max(low + (cuts - 1) * 0.36 + 0.145, via + PAD / 2), y + 0.15)
+            self.square("mcon", leftmost + k * 0.36, y, 0.17)
+        self.box("met1", min(leftmost - 0.145, via - PAD / 2), y - 0.15,
+                 max(leftmost + (cuts - 1) * 0.36 + 0.145, via + PAD / 2), y + 0.15)
         self.via1_pad(via, y)
         return y
 
@@ -141,7 +138,7 @@ class Item:
 
 
 def mos(kind, width, length, fingers=1):
-    """nfet_01v8 or pfet_01v8 with its own body tap at the left; terminals d g s b"""
+    """nfet_01v8 or pfet_01v8 with its own body tap at the left, terminals d g s b"""
     if fingers == 1 and width >= 1 and length > 2 * width:
         return mos_long(kind, width, length)
     finger = snap(width / fingers)
@@ -187,7 +184,7 @@ def mos(kind, width, length, fingers=1):
 
 
 def mos_long(kind, width, length):
-    """a long single gate turned across the row: source below, drain above, gate contact at the right"""
+    """a long single gate turned across the row, source below, drain above, gate contact at the right"""
     name = f"{kind}fet_w{width:g}_l{length:g}_long".replace(".", "p")
 
     def build(item):
@@ -223,7 +220,7 @@ def mos_long(kind, width, length):
 
 
 def resistor(length, height):
-    """res_high_po_0p35 as an even number of straight segments joined in li; terminals r1 r2 on top"""
+    """res_high_po_0p35 as an even number of straight segments joined in li, terminals r1 and r2 on top"""
     count = max(2, 2 * round(length / (2 * height)))
     piece = snap(length / count)
     name = f"res_l{piece:g}_n{count}".replace(".", "p")
@@ -235,9 +232,10 @@ def resistor(length, height):
         for k, x in enumerate(xs):
             draw.box("poly", x - 0.175, 0, x + 0.175, top)
             draw.box("polyres", x - 0.175, RES_HEAD, x + 0.175, RES_HEAD + piece)
-            for y0 in (0.08, RES_HEAD + piece):
-                draw.box("licon", x - 0.095, y0, x + 0.095, y0 + 2.0)
-                draw.box("li", x - 0.175, y0 - 0.08 if y0 > 1 else 0, x + 0.175, y0 + 2.08 if y0 > 1 else RES_HEAD + 0.08)
+            draw.box("licon", x - 0.095, 0.08, x + 0.095, RES_HEAD)
+            draw.box("licon", x - 0.095, RES_HEAD + piece, x + 0.095, top - 0.08)
+            draw.box("li", x - 0.175, 0, x + 0.175, RES_HEAD + 0.08)
+            draw.box("li", x - 0.175, RES_HEAD + piece - 0.08, x + 0.175, top)
         for k in range(count - 1):
             y0, y1 = (0, RES_HEAD + 0.08) if k % 2 == 0 else (RES_HEAD + piece - 0.08, top)
             draw.box("li", xs[k] - 0.175, y0, xs[k + 1] + 0.175, y1)
@@ -267,13 +265,13 @@ def mim_plates(draw, columns, rows, width, length, gap, x=0.0, y=0.0):
             draw.box("capm", x0, y0, x0 + width, y0 + length)
             draw.box("met4", x0 + MIM_TOP_INSET, y0 + MIM_TOP_INSET,
                      x0 + width - MIM_TOP_INSET, y0 + length - MIM_TOP_INSET)
-            nx = int((width - 2) / MIM_VIA_PITCH) + 1
-            ny = int((length - 2) / MIM_VIA_PITCH) + 1
-            fx = x0 + width / 2 - (nx - 1) * MIM_VIA_PITCH / 2
-            fy = y0 + length / 2 - (ny - 1) * MIM_VIA_PITCH / 2
-            for a in range(nx):
-                for b in range(ny):
-                    draw.square("via3", fx + a * MIM_VIA_PITCH, fy + b * MIM_VIA_PITCH, 0.2)
+            across = int((width - 2) / MIM_VIA_PITCH) + 1
+            up = int((length - 2) / MIM_VIA_PITCH) + 1
+            first_x = x0 + width / 2 - (across - 1) * MIM_VIA_PITCH / 2
+            first_y = y0 + length / 2 - (up - 1) * MIM_VIA_PITCH / 2
+            for a in range(across):
+                for b in range(up):
+                    draw.square("via3", first_x + a * MIM_VIA_PITCH, first_y + b * MIM_VIA_PITCH, 0.2)
             if i + 1 < columns:
                 draw.box("met4", x0 + width - 1, y0 + length / 2 - 1, x0 + pitch_x + 1, y0 + length / 2 + 1)
             if j + 1 < rows:
@@ -285,7 +283,7 @@ def mim_plates(draw, columns, rows, width, length, gap, x=0.0, y=0.0):
 
 
 def mim(width, length):
-    """cap_mim_m3_1, top plate through met4; terminals top and bottom on top"""
+    """cap_mim_m3_1 with its top plate in met4, terminals top and bottom above the plate"""
     name = f"mim_w{width:g}_l{length:g}".replace(".", "p")
 
     def build(item):
@@ -334,11 +332,11 @@ def cap(top, bottom, w, l):
 
 class Strip:
     """One row of devices with a channel of net tracks above it. Pins rise on met2 to their
-    track; tracks run on met3 (or met1 under a mim plate) and end on the spines at the right."""
+    track, and the tracks run on met3 (met1 under a mim plate) to the spines at the right."""
 
     def __init__(self, top, y, parts, track="met3", x=0.0):
-        self.top, self.parts, self.track = top, parts, track
-        draw = Drawing(top)
+        self.track = track
+        self.draw = draw = Drawing(top)
         cursor, previous = x, None
         for part in parts:
             kind = part.item.kind
@@ -355,8 +353,9 @@ class Strip:
                 run.append(part)
                 continue
             if run:
-                draw.box("nwell", run[0].x - NWELL_MARGIN, y + 1.0 - NWELL_MARGIN, run[-1].x + run[-1].item.width + NWELL_MARGIN,
-                         y + 1.0 + max(p.item.diff_top for p in run) + NWELL_MARGIN)
+                right = run[-1].x + run[-1].item.width + NWELL_MARGIN
+                upper = y + 1.0 + max(p.item.diff_top for p in run) + NWELL_MARGIN
+                draw.box("nwell", run[0].x - NWELL_MARGIN, y + 1.0 - NWELL_MARGIN, right, upper)
             run = []
         row_top = y + 1.0 + max(p.item.height for p in parts)
         self.pins = {}
@@ -367,8 +366,6 @@ class Strip:
         for k, net in enumerate(sorted(self.pins)):
             self.tracks[net] = row_top + 1.0 + k * TRACK_PITCH
         self.height = row_top + 1.0 + len(self.tracks) * TRACK_PITCH - y
-        self.y = y
-        self.draw = draw
 
     def wire(self, spines):
         draw = self.draw
@@ -396,12 +393,16 @@ class Strip:
             draw.box("met2", x - DROP_W / 2, y - 0.2, x + DROP_W / 2, y + 0.2)
 
 
+def scope(block):
+    return lambda net: f"{block}.{net}"
+
+
 def split(width):
     return max(1, math.ceil(width / 10 - 1e-9))
 
 
 def centroid(first, second):
-    """a pair in halves, ABBA; each maker takes the width of one half"""
+    """a pair in halves, placed ABBA, where each maker draws one half"""
     return [first(), second(), second(), first()]
 
 
@@ -461,6 +462,10 @@ HF_W, HF_L = 50, 20
 ZPOLE_COUNT, ZPOLE_W = 2, 46
 HOLD_COUNT, HOLD_W, HOLD_L = 3, 50, 20
 
+# resistor segment lengths, about the height of the devices in the same row
+BIAS_SEGMENT = 20
+DEG_SEGMENT = 30
+
 PORTS = ["vdd", "vss", "vout", "iout", "vref_y", "ib", "x", "xf"]
 
 
@@ -469,7 +474,7 @@ def unit(d, g):
 
 
 def bias_block():
-    n = "bias.".__add__
+    n = scope("bias")
     first = [unit("ib", "ib") for _ in range(BIAS_DIODES)]
     first += [unit("pbias", "ib"), unit("pcas", "ib"), unit("pcas_out", "ib")]
     first += [
@@ -477,7 +482,7 @@ def bias_block():
         nfet(n("ndiode_mid1"), "ncas", n("ndiode_mid2"), NCAS_W, NCAS_L),
         nfet(n("ndiode_mid2"), "ncas", VSS, NCAS_W, NCAS_L),
         nfet("vcm", "vcm", n("cm_source"), CMPAIR_W, CMPAIR_L, split(CMPAIR_W)),
-        res(n("cm_source"), n("cm_tail"), CMDEG_L, 20),
+        res(n("cm_source"), n("cm_tail"), CMDEG_L, BIAS_SEGMENT),
     ]
     second = [
         pfet("pbias", "pbias", n("pdiode_mid"), PBIAS_W, PBIAS_L),
@@ -489,13 +494,13 @@ def bias_block():
         pfet("pcas_out", "pcas_out", n("outcas_mid"), OUTBOT_W, OUTBOT_L),
         pfet("vcm", "pbias", n("cmsource_mid"), PBIAS_W, PBIAS_L),
         pfet(n("cmsource_mid"), "pbias", VDD, PBIAS_W, PBIAS_L),
-        res(n("cm_tail"), VSS, CMTAIL_L, 20),
+        res(n("cm_tail"), VSS, CMTAIL_L, BIAS_SEGMENT),
     ]
     return [first, second]
 
 
 def ccii_block():
-    n = "ccii.".__add__
+    n = scope("ccii")
     half = CCII_PAIR_W / 2
     load = CCII_LOAD_W / 2
     first = [unit(n("tail"), "ib") for _ in range(CCII_TAILS)]
@@ -530,16 +535,16 @@ def ccii_block():
 
 
 def ota_degenerated(name, inp, inn, out):
-    n = f"{name}.".__add__
+    n = scope(name)
     half = DEG_PAIR_W / 2
     row = [unit(n("tail"), "ib") for _ in range(2)]
     row += centroid(lambda: nfet(n("drain_a"), inp, n("source_a"), half, DEG_PAIR_L, split(half)),
                     lambda: nfet(out, inn, n("source_b"), half, DEG_PAIR_L, split(half)))
     row += [
-        res(n("source_a"), n("dega_mid"), DEG_R_L / 2, 30),
-        res(n("source_b"), n("degb_mid"), DEG_R_L / 2, 30),
-        res(n("degb_mid"), n("tail"), DEG_R_L / 2, 30),
-        res(n("dega_mid"), n("tail"), DEG_R_L / 2, 30),
+        res(n("source_a"), n("dega_mid"), DEG_R_L / 2, DEG_SEGMENT),
+        res(n("source_b"), n("degb_mid"), DEG_R_L / 2, DEG_SEGMENT),
+        res(n("degb_mid"), n("tail"), DEG_R_L / 2, DEG_SEGMENT),
+        res(n("dega_mid"), n("tail"), DEG_R_L / 2, DEG_SEGMENT),
         pfet(n("drain_a"), n("drain_a"), n("load_mid"), DEG_LOAD_W, DEG_LOAD_L),
         pfet(out, n("drain_a"), n("copy_mid"), DEG_LOAD_W, DEG_LOAD_L),
         pfet(n("copy_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
@@ -549,7 +554,7 @@ def ota_degenerated(name, inp, inn, out):
 
 
 def ota(name, inp, inn, out):
-    n = f"{name}.".__add__
+    n = scope(name)
     half = OTA_PAIR_W / 2
     row = [unit(n("tail"), "ib") for _ in range(2)]
     row += centroid(lambda: nfet(n("drain_a"), inp, n("tail"), half, OTA_PAIR_L, split(half)),
@@ -574,7 +579,7 @@ def ota(name, inp, inn, out):
 
 
 def ota_do(name, inp, inn, outp, pcas, ncas):
-    n = f"{name}.".__add__
+    n = scope(name)
     row = [unit(n("tail"), "ib") for _ in range(DO_TAILS)]
     for _ in range(DO_PAIR_UNITS // 2):
         row += centroid(lambda: nfet(n("drain_a"), inp, n("tail"), DO_PAIR_W, DO_PAIR_L, split(DO_PAIR_W)),
@@ -649,7 +654,7 @@ def build():
     for strip in strips:
         strip.wire(spines)
 
-    # base capacitor tabs: top plate in met4, bottom plate in met3
+    # base capacitor tabs, top plate in met4 and bottom plate in met3
     draw.box("met4", right - 2.0, vout_y - 1.0, spines["vout"] + 0.3, vout_y + 1.0)
     draw.via3_pad(spines["vout"], vout_y)
     draw.via2_pad(spines["vout"], vout_y)
