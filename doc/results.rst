@@ -3,8 +3,9 @@ Results
 
 Every figure here comes from the schematic: the transistor netlists of circuits/ with junction
 areas and estimated wire loads, simulated in ngspice through ``signoff sim`` or ``signoff run`` on
-the kit's models. No layout has been extracted yet, and the model is not built, so no figure comes
-from either. The circuits are those of commit 23583f6.
+the kit's models. The extracted multiplier has been simulated only in its own configuration (see
+Multiplier layout, Sign-off), and the model is not built, so no figure here comes from either. The
+circuits are those of commit 23583f6.
 
 Sign-off corners
 ----------------
@@ -197,4 +198,5 @@ Not run
 -------
 
 Mismatch at slow_cold and fast_hot, the supply current at those corners as a row, noise, shift,
-tc and psr at the crossings, and anything on an extracted layout have not been run.
+tc and psr at the crossings, and the reference's benches on the extracted multiplier have not been
+run.
