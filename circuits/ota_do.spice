@@ -21,7 +21,7 @@ xina4 drain_a inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.
 xinb4 drain_b inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * loads and copies, gm/id 17 at 0.74 ua, so that the stack fits above outp. l=2 at the
-* same w/l halves the mirror mismatch that reaches vout
+* same w/l doubles the area against the mirror mismatch that reaches vout
 xloada drain_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xloadb drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcopya source_a drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
