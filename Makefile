@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings clean
+.PHONY: all gmid reference check test signoff reenable crossings cases clean
 
 all: gmid logic
 
@@ -44,3 +44,14 @@ crossings: logic
 	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0; \
 	  done; \
 	done
+
+# recorded cases outside sign-off: flicker exponent, vref_y body noise, start-up probe, supply paths
+CASES := benches/outside/cases.toml
+
+cases: logic
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CASES) noise_af --corner $$corner --samples 0 --at af_small=1.30 --out build/cases/noise_af_$$corner; \
+	  signoff sim $(CASES) vref_y_noise --corner $$corner --samples 0 --out build/cases/vref_y_noise_$$corner; \
+	  signoff sim $(CASES) startup_probe --corner $$corner --samples 0 --at tlow=20u --out build/cases/startup_probe_$$corner; \
+	done
+	signoff sim $(CASES) psr_paths --corner fast_hot_low --samples 0 --out build/cases/psr_paths
