@@ -9,7 +9,7 @@ constants in the script that follow circuits/capmult.spice and the files that it
 .. image:: capmult_layout.png
    :width: 60%
 
-The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit 227089a). It
+The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit 3d08da5). It
 shows the drawn layers, not a simulation.
 
 Floorplan
@@ -103,7 +103,7 @@ gives the admittance, and C_eq is its imaginary part over omega at 1 kHz, with C
 harness holds the sequencer's d_cosim model, so the logic must be compiled first (``make logic``,
 which ``make signoff`` runs).
 
-From one ``signoff run signoff/capmult.toml`` on commit 227089a with the fault of the next paragraph
+From one ``signoff run signoff/capmult.toml`` on commit 3d08da5 with the fault of the next paragraph
 in place (SIGNOFF PASS, 19 s on this machine):
 
 .. list-table::
@@ -117,21 +117,21 @@ in place (SIGNOFF PASS, 19 s on this machine):
      - 0 s
    * - drc
      - no violation in the kit's KLayout deck or in Magic's full rules
-     - 11 s
+     - 12 s
    * - lvs
      - pass, 8 ports
      - 8 s
    * - pex
-     - pass, 11.7 pF of wiring capacitance
-     - 7 s
+     - pass, 11.8 pF of wiring capacitance
+     - 8 s
    * - spec, C_eq at 1 kHz (1.6 to 2.8 nF)
-     - 2.252 nF at tt, 2.458 nF at slow_cold, 2.054 nF at fast_hot (extracted layout)
+     - 2.298 nF at tt, 2.518 nF at slow_cold, 2.087 nF at fast_hot (extracted layout)
      - 11 s
    * - faults
      - caught by lvs
      - 7 s
 
-The area is 175,918 um2 (324 by 544 um). On the schematic the same bench gives 2.154 nF at tt
+The area is 175,918 um2 (324 by 544 um). On the schematic the same bench gives 2.198 nF at tt
 (``signoff sim --schematic`` on the same commit), so the extracted wiring adds about 5%.
 
 The planted fault puts the B halves of the degenerated OTA input pairs on the wrong input, a copy
