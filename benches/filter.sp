@@ -7,15 +7,18 @@ vddd vddd 0 {vdd}
 xpins vdd 0 en trim0 trim1 trim2 ref_pins
 vbyp byp_level 0 0
 xbyp byp_level byp vddd 0 byp_drive
-xdut vdd 0 en byp trim0 trim1 trim2 vout amp top rout vout x x dolquietref_split
+xdut vdd 0 en byp trim0 trim1 trim2 vout amp top vout iout x x base dolquietref_split
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po
 .nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236
 
-* signal into the core loop, ammeter from filter resistor to vout
+* signal into the core loop
 vinj top amp dc 0 ac 1
-vsense rout vout dc 0
+
+* ammeters into the multiplier's own terminals at vout, c_hf and the load left out
+vbase vout base dc 0
+viout vout iout dc 0
 
 .control
 set wr_singlescale
@@ -23,8 +26,9 @@ set wr_vecnames
 op
 echo "byp_v = $&v(byp)"
 ac dec 20 10 1meg
-let i_out = i(vsense)
+let i_base = i(vbase)
+let i_iout = i(viout)
 let vbg = v(xdut.vbg)
-wrdata filter.txt vbg v(vout) i_out
+wrdata filter.txt vbg v(vout) i_base i_iout
 .endc
 .end

@@ -93,13 +93,13 @@ xgate23 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100
 xgate24 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6
 .ends
 
-.subckt capmult vdd vss vout iout vref_y ib x xf
+.subckt capmult vdd vss vout iout vref_y ib x xf base
 xbias vdd vss ib pbias pcas pcas_out ncas vcm capmult_bias
 
 * conveyor with 3 kohm of damping in series with the base capacitor
 xccii vdd vss vref_y x xf z ib pbias pcas ncas ccii
 xdamp x bottom vss sky130_fd_pr__res_high_po_0p35 l=3.3
-xbase vout bottom capmult_base
+xbase base bottom capmult_base
 xhf vout vss capmult_hf
 
 * k stage, five units against one

@@ -1,11 +1,12 @@
 .subckt dolquietref vdd vss en byp trim0 trim1 trim2 vout
-xref vdd vss en byp trim0 trim1 trim2 vout top top vout vout x x dolquietref_split
+xref vdd vss en byp trim0 trim1 trim2 vout top top vout vout x x vout dolquietref_split
 .ends dolquietref
 
 * loop and filter nets brought out in pairs, so that benches can break the core loop
 * (amp, top), the filter branch (rout, vout), the multiplier loop (iout, vout) and the
-* conveyor loop (x, xf) without touching the operating point
-.subckt dolquietref_split vdd vss en byp trim0 trim1 trim2 vout amp top rout iout x xf
+* conveyor loop (x, xf), or sense the base capacitor current (base, vout), without
+* touching the operating point
+.subckt dolquietref_split vdd vss en byp trim0 trim1 trim2 vout amp top rout iout x xf base
 
 * bias and start-up
 xbias vdd vss en ib_mult vref_y bias kick byp biasgen
@@ -17,7 +18,7 @@ xcore vbg vss trim0 trim1 trim2 top inp inn bgr_core
 
 * filter
 xfilt vdd vss vbg rout byp rfilter
-xmult vdd vss vout iout vref_y ib_mult x xf capmult
+xmult vdd vss vout iout vref_y ib_mult x xf base capmult
 
 * wire estimates
 cw_vbg vbg vss 30f

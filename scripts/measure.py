@@ -154,6 +154,21 @@ def peaking_db(frequency, response):
     return max(20 * math.log10(magnitude.max() / magnitude[0]), 0.0)
 
 
+def rise_db(frequency, response, low, high):
+    """Largest rise of |H| in dB going up in frequency between low and high (0 if it never rises)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
+        raise MeasureError(f"{low} to {high} Hz is not inside the sweep")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    magnitude = np.abs(np.asarray(response))[inside]
+    if len(magnitude) < 2 or np.any(magnitude <= 0):
+        raise MeasureError("the response is zero or has fewer than two points in the band")
+    level = 20 * np.log10(magnitude)
+    return max(float(np.max(level - np.minimum.accumulate(level))), 0.0)
+
+
 def capacitance_at(frequency, current, voltage, at):
     """Capacitance seen by a current into a node, Im(I/V)/omega, at a frequency."""
     frequency = np.asarray(frequency, dtype=float)
@@ -203,11 +218,20 @@ def command_tc(args):
 def command_filter(args):
     table = read_table(args.table)
     frequency = column(table, "frequency")
-    emit("peaking_db", peaking_db(frequency, column(table, args.output) / column(table, args.input)))
-    current = column(table, args.current)
+    response = column(table, args.output) / column(table, args.input)
+    emit("peaking_db", peaking_db(frequency, response))
+    emit("rise_db", rise_db(frequency, response, 1e3, 1e6))
+
+    # the multiplier alone: base capacitor and out+ currents, c_hf and the load left out
+    current = column(table, args.base) + column(table, args.returned)
     voltage = column(table, args.output)
-    emit("ceq_1k_nf", capacitance_at(frequency, current, voltage, 1e3) * 1e9)
-    emit("ceq_100k_nf", capacitance_at(frequency, current, voltage, 1e5) * 1e9)
+    low = capacitance_at(frequency, current, voltage, 1e3)
+    high = capacitance_at(frequency, current, voltage, 1e5)
+    if low <= 0:
+        raise MeasureError(f"the multiplier is not a capacitor at 1 kHz ({low * 1e9:.4g} nF)")
+    emit("ceq_1k_nf", low * 1e9)
+    emit("ceq_100k_nf", high * 1e9)
+    emit("ceq_ratio", high / low)
 
 
 def command_startup(args):
@@ -249,7 +273,8 @@ def main(argv=None):
     filtered.add_argument("table")
     filtered.add_argument("--input", default="vbg")
     filtered.add_argument("--output", default="v(vout)")
-    filtered.add_argument("--current", default="i_out")
+    filtered.add_argument("--base", default="i_base", help="current into the base capacitor")
+    filtered.add_argument("--returned", default="i_iout", help="current into OTA4 out+")
     filtered.set_defaults(run=command_filter)
 
     startup = commands.add_parser("startup", help="settling times after enable")

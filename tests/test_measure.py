@@ -230,3 +230,77 @@ def test_noise_command_integrates_and_samples(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "noise", str(tmp_path / "missing.txt")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "vn_int_uv" not in result.stdout
+
+
+def test_rise_of_shelf_and_of_falling_response():
+    frequency = np.logspace(1, 6, 401)
+    shelf = (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / 1e5)
+    expected = 20 * math.log10(abs(shelf[-1]) / abs(shelf[np.argmin(abs(frequency - 1e3))]))
+    assert expected == pytest.approx(19.91, abs=0.01)
+    assert measure.rise_db(frequency, shelf, 1e3, 1e6) == pytest.approx(expected, abs=1e-6)
+    # the inverse falls everywhere
+    assert measure.rise_db(frequency, 1 / shelf, 1e3, 1e6) == 0.0
+
+
+def test_rise_takes_the_largest_climb_from_a_dip():
+    frequency = np.array([1e3, 1e4, 1e5, 3e5, 1e6])
+    assert measure.rise_db(frequency, [1, 0.5, 2, 0.25, 1], 1e3, 1e6) == pytest.approx(20 * math.log10(4), abs=1e-9)
+    assert measure.rise_db(frequency, [1, 0.25, 2, 0.5, 1], 1e3, 1e6) == pytest.approx(20 * math.log10(8), abs=1e-9)
+    # only the band counts
+    assert measure.rise_db(frequency, [0.01, 0.5, 0.4, 0.3, 0.2], 1e4, 1e6) == 0.0
+
+
+def test_rise_refuses_bad_band_and_zero_response():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_db(frequency, np.ones(31), 10, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_db(frequency, np.zeros(31), 1e3, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_db(frequency[::-1], np.ones(31), 1e3, 1e6)
+
+
+def write_filter_table(path, frequency, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
+        for k, f in enumerate(frequency):
+            values = " ".join(f"{columns[name][k].real:.12e} {columns[name][k].imag:.12e}" for name in names)
+            handle.write(f" {f:.12e} {values}\n")
+
+
+def run_filter(path):
+    result = subprocess.run([sys.executable, str(SCRIPT), "filter", str(path)], capture_output=True, text=True)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    return result.returncode, figures
+
+
+def test_filter_command_takes_the_multiplier_alone(tmp_path):
+    # 100 pf base with twenty times its current returned through one pole at 150 khz
+    frequency = np.logspace(1, 6, 401)
+    s = 2j * np.pi * frequency
+    pole = 1 / (1 + 1j * frequency / 150e3)
+    vbg = np.ones_like(frequency, dtype=complex)
+    vout = vbg / (1 + s * 80e3 * 300e-12)
+    columns = {"vbg": vbg, "v(vout)": vout, "i_base": s * 100e-12 * vout, "i_iout": s * 20 * 100e-12 * pole * vout}
+    write_filter_table(tmp_path / "filter.txt", frequency, columns)
+    code, figures = run_filter(tmp_path / "filter.txt")
+    assert code == 0
+    real = lambda f: 1 / (1 + (f / 150e3) ** 2)  # noqa: E731
+    assert figures["ceq_1k_nf"] == pytest.approx(0.1 * (1 + 20 * real(1e3)), rel=1e-4)
+    assert figures["ceq_100k_nf"] == pytest.approx(0.1 * (1 + 20 * real(1e5)), rel=1e-4)
+    assert figures["ceq_ratio"] == pytest.approx((1 + 20 * real(1e5)) / (1 + 20 * real(1e3)), rel=1e-4)
+    assert figures["rise_db"] == 0.0 and figures["peaking_db"] == 0.0
+
+    # out+ swapped: a negative capacitor, refused
+    columns["i_iout"] = -columns["i_iout"]
+    write_filter_table(tmp_path / "swapped.txt", frequency, columns)
+    code, figures = run_filter(tmp_path / "swapped.txt")
+    assert code != 0 and "ceq_ratio" not in figures
+
+    # no out+ column
+    del columns["i_iout"]
+    write_filter_table(tmp_path / "short.txt", frequency, columns)
+    code, figures = run_filter(tmp_path / "short.txt")
+    assert code != 0 and "ceq_1k_nf" not in figures
