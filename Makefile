@@ -40,7 +40,7 @@ reenable: logic
 
 crossings: logic
 	for corner in fast_hot_low slow_cold_passive_low fast_hot_passive_high; do \
-	  for bench in dc loop_mult loop_core startup; do \
+	  for bench in dc loop_ccii loop_mult loop_core filter startup; do \
 	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0; \
 	  done; \
 	done
