@@ -192,10 +192,10 @@ xgate120 vss top vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=10
 .subckt capmult vdd vss vout iout vref_y ib x xf base
 xbias vdd vss ib pbias pcas pcas_out ncas vcm capmult_bias
 
-* conveyor with 6 kohm of damping in series with the base capacitor, which the faster chain
+* conveyor with 7 kohm of damping in series with the base capacitor, which the faster chain
 * needs at the x terminal
 xccii vdd vss vref_y x xf z ib pbias pcas ncas ccii
-xdamp x bottom vss sky130_fd_pr__res_high_po_0p35 l=6.6
+xdamp x bottom vss sky130_fd_pr__res_high_po_0p35 l=8
 xbase base bottom capmult_base
 xhf vout vss capmult_hf
 
