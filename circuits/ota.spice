@@ -34,7 +34,7 @@ xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair, gm/id 24 at 157 na, 700 kohm in each source (gm rs 2.7) for noise. 10x4, because
-* six of these gates load z and set the chain's dominant pole
+* six of these gates load z
 xina drain_a inp source_a vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdega source_a tail vss sky130_fd_pr__res_high_po_0p35 l=766
 xinb out inn source_b vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
