@@ -211,9 +211,9 @@ xota2e vdd vss vcm z v4 ib ota_degenerated
 xota3 vdd vss vcm v4 v4 ib ota
 xota4 vdd vss vcm v4 iout ib pcas_out ncas ota_do
 
-* dominant pole of the chain at z, near 60 khz with the ota gates. it is taken to vcm, because
+* dominant pole of the chain at z, near 45 khz with the ota gates. it is taken to vcm, because
 * a capacitor to vss turns the noise of vcm into a current at z
-xzpole1 z vcm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xzpole1 z vcm sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * vcm decoupling, which carries the current of the z pole
 xhold1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6

@@ -51,10 +51,10 @@ xdegz sinkz_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
 xbypx1 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* mim bypass, 4.2 pf a sink, which completes the bypass near 40 khz, so x is no longer about
-* 12 kohm resistive at 100 khz
-xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=46 l=46
-xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+* mim bypass, 2.6 pf a sink, which completes the bypass near 60 khz and lowers the x terminal
+* at 100 khz from about 12 kohm to 6 kohm. a larger one costs the x loop its margin at fast_hot
+xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 * sources two 4x20 in series at 164 na against flicker noise, cascodes gm/id 18
 xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -33,16 +33,16 @@ xsink2 sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 p
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, gm/id 24 at 157 na, 700 kohm in each source (gm rs 2.7) for noise. 10x4, because
-* six of these gates load z
-xina drain_a inp source_a vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, gm/id 24 at 157 na, 700 kohm in each source (gm rs 2.7) for noise
+xina drain_a inp source_a vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdega source_a tail vss sky130_fd_pr__res_high_po_0p35 l=766
-xinb out inn source_b vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinb out inn source_b vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegb source_b tail vss sky130_fd_pr__res_high_po_0p35 l=766
 
-* load mirror, two 4x5 in series at 157 na, gm/id 16, which puts the mirror pole above 300 khz
-xload1 drain_a drain_a load_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload2 load_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy1 out drain_a copy_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcopy2 copy_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load mirror, two 8x10 in series at 157 na, gm/id 16, short enough for a mirror pole near
+* 200 khz, above the chain pole, with the area that the spread budget needs
+xload1 drain_a drain_a load_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload2 load_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy1 out drain_a copy_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy2 copy_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
