@@ -2,8 +2,9 @@
 
 dolquietref is a low-noise 1.2 V bandgap reference for SKY130 (1.8 V devices, 1.62 to 1.98 V,
 -40 to 125 C) whose output filter sits inside the macro. The core output `vbg` reaches `vout`
-through an 80 kohm resistor, and a capacitance multiplier makes `vout` look like about 2.2 nF to
-ground, so the filter corner is near 1 kHz without a pin or a board capacitor. The multiplier scales
+through an 80 kohm resistor, and a capacitance multiplier with a MOS capacitor beside it makes
+`vout` look like about 2.9 nF to ground, so the filter corner is below 1 kHz without a pin or a
+board capacitor. The multiplier scales
 a 100 pF cap_mim_m3_1: a CCII holds the capacitor's far plate at a quiet level and conveys its current
 into two weak-inversion OTA stages, whose transconductance ratios K = 5 and M = 4 return 20 times
 that current to `vout`. A SystemVerilog sequencer holds a bypass switch across the resistor for 100
@@ -48,13 +49,17 @@ value is given with its corner.
 | pm_ccii | at least 45 deg | 55.0 deg | fast_hot | met |
 | pm_mult | at least 45 deg | 57.0 deg | slow_cold | met |
 | filter_peaking | at most 1 dB | 0 dB | all | met |
+| ceq_ratio, C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.153 | slow_cold | missed (added after the run above) |
 | start_bias, within 5% | at most 1 ms | 0.0067 ms | tt | met |
 | start_core, within 1% | at most 1 ms | 0.77 ms | slow_cold | met |
 | model_noise | at most 1.5 dB | | | open: the model is not built |
 | logic_failures, logic_checks, logic_reset | 0, at least 1, 0 | | | open: the logic bench is not built |
 | flow_violations and the four slacks | 0, at least 0 ns | | | open: the flow is not built |
 
-C_eq at 1 kHz is 2.15 nF at tt (2.35 nF slow_cold, 1.95 nF fast_hot) and 0.115 nF at 100 kHz.
+The multiplier was changed after that run (doc/attempts/chain_bandwidth.rst), and its figures
+there come from `signoff sim` runs on the schematic, not from a whole sign-off run. Its own C_eq,
+with C_hf and the load left out, is 1.96 nF at 1 kHz at tt (2.16 nF slow_cold, 1.76 nF fast_hot),
+and the row ceq_ratio is missed at every corner.
 The planted fault (OTA4's inputs swapped) turns pm_mult negative and is caught. doc/results.rst
 gives every figure at every corner, the runs outside sign-off and what was not run.
 
@@ -70,11 +75,13 @@ low.
 
 In the multiplier the X and Z stages of the CCII are degenerated common-source sinks that share one
 gate, driven through a follower, with 3 kohm of res_high_po in series with the base capacitor to damp
-the X terminal. OTA1 and OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that
+the X terminal. Depletion gates and a 2.6 pF MIM bypass the degeneration of each sink. OTA1 and OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that
 the noise of that level cancels along the chain. OTA4 is single-ended, and its out+ collects both
 halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
-sits at the Z node near 15 kHz, which keeps the multiplier loop's crossover near 70 kHz, below the
-X terminal's resonance with C. C_eq is therefore about 2.2 nF at 1 kHz and falls above 15 kHz.
+sits at the Z node near 45 kHz, and 0.95 nF of nfet gate (C_hf) at vout keeps the multiplier loop's
+gain above that pole near 2, so the loop has more than 90 degrees of margin and the response from
+vbg to vout falls without a rise. C_eq is about 2 nF at 1 kHz and falls to half near 30 kHz. It does
+not hold to 100 kHz, because the X terminal is still about 6 kohm there.
 
 The plan was changed in these places by the first cut:
 
@@ -83,7 +90,7 @@ The plan was changed in these places by the first cut:
 | Q1 and Q2 of pnp_05v5_W3p40L3p40, N = 8 | 4 and 96 units of pnp_05v5_W0p68L0p68, N = 24 | pnp flicker noise (doc/attempts/core_noise.rst) |
 | op-amp drives vbg | op-amp drives top, vbg is a divider tap with about 10 kohm source impedance | 1.200 V at the TC-flat point of the kit's pnp |
 | filter resistor in res_xhigh_po | res_high_po_0p35, l = 79.4 | the behavioural body of res_xhigh_po in ngspice makes no thermal noise and gives false operating points (doc/failures) |
-| chain pole at 150 to 250 kHz | at the Z node, near 15 kHz | multiplier loop margin against the X terminal's resonance |
+| chain pole at 150 to 250 kHz | at the Z node, near 45 kHz, with 0.95 nF of C_hf | the X terminal is about 6 kohm at 100 kHz, and faster chains left the CCII loop short of margin (doc/attempts/chain_bandwidth.rst) |
 | OTA4 with differential outputs and a dummy load | single-ended, out+ collects both halves | headroom above vout and M as a device ratio |
 | CCII X stage class AB | class A sinks, sourcing limited to about 160 nA | headroom at the 0.6 to 0.9 V levels of X and Z |
 | vref_y filtered only | its filter is shorted while byp is high | vref_y settles before the bypass opens (doc/failures/vref-y-settling.rst) |
