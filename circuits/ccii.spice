@@ -52,7 +52,7 @@ xbypx1 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=
 xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * mim bypass, 2.6 pf a sink, which completes the bypass near 60 khz and lowers the x terminal
-* at 100 khz from about 12 kohm to 6 kohm. a larger one costs the x loop its margin at fast_hot
+* at 100 khz from about 12 kohm to 6 kohm. a 46x46 leaves the x loop 45 degrees at fast_hot
 xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 

@@ -19,8 +19,8 @@ xcopya2 copya_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.1
 xcopyb1 mirror drain_b copyb_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopyb2 copyb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink mirror, two 2x5 in series at 157 na, gm/id 20, short so that the diode at v4 stays
-* damped against the fast chain
+* sink mirror, two 2x5 in series at 157 na, gm/id 20, short so that its pole stays well above
+* the chain and the diode at v4 does not ring
 xmirror1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror2 mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink1 out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58

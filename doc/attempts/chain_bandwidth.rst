@@ -179,8 +179,9 @@ Kept design
 -----------
 
 The kept multiplier puts the dominant pole back at Z, lower than in attempt 1, so that the
-multiplier loop has 92° or more and the response falls without a rise. It is attempt 1 with these
-differences:
+multiplier loop has 92° or more and the response falls without a rise. Its own C_eq at tt is
+1.96 nF at 1 kHz, 1.77 nF at 10 kHz, 0.91 nF at 30 kHz and 0.41 nF at 45 kHz. It is attempt 1
+with these differences:
 
 .. list-table::
    :header-rows: 1
