@@ -75,6 +75,8 @@ At the start (commit 46be65e), two 46/46 MIM from Z to vcm put the chain's domin
 Attempts
 --------
 
+The circuits of attempts 1, 2 and 3 are those of commits 5604be4, 59e827a and 9e32114.
+
 Attempt 1 follows the design review (DR14, DR24 and DR25). The Z capacitors were removed. The
 pairs of the six degenerated OTAs on Z went from 20/8 to 10/4, which lowers the gate capacitance
 at Z, and their load mirrors from two 8/20 to two 4/5 in series, which lifts the mirror pole from
@@ -209,7 +211,7 @@ with these differences:
      - 120 units of 50/20 (0.95 nF)
      - multiplier loop gain about 2 above the chain pole
 
-A first kept version had the 10/4 pairs and 4/5 loads of attempt 1, the 46/46 sink bypass and a
+Its circuits are those of commit 3bfbcd5. A first kept version (commit f2a9315) had the 10/4 pairs and 4/5 loads of attempt 1, the 46/46 sink bypass and a
 30/30 Z capacitor. It held every row, with ceq_ratio −0.042, −0.116, 0.051 and 0.024 and rise_db
 0, 0.24, 0, 0, but spread_mc came to 0.0064 against 0.00667. The small load mirrors carry their
 offset into Z undivided by the degeneration, so that version was not kept.
