@@ -19,11 +19,12 @@ xcopya2 copya_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.1
 xcopyb1 mirror drain_b copyb_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcopyb2 copyb_mid drain_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink mirror, two 2x20 in series at 157 na against flicker noise
-xmirror1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror2 mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink1 out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2 sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink mirror, two 2x5 in series at 157 na, gm/id 20, short so that its pole stays well above
+* the chain and the diode at v4 does not ring
+xmirror1 mirror mirror mirror_mid vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror2 mirror_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink1 out mirror sink_mid vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2 sink_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .subckt ota_degenerated vdd vss inp inn out nbias
@@ -38,9 +39,10 @@ xdega source_a tail vss sky130_fd_pr__res_high_po_0p35 l=766
 xinb out inn source_b vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdegb source_b tail vss sky130_fd_pr__res_high_po_0p35 l=766
 
-* load mirror, two 8x20 in series at 157 na against flicker noise
-xload1 drain_a drain_a load_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload2 load_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcopy1 out drain_a copy_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcopy2 copy_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* load mirror, two 8x10 in series at 157 na, gm/id 16, short enough for a mirror pole near
+* 200 khz, above the chain pole, with the area that the spread budget needs
+xload1 drain_a drain_a load_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload2 load_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy1 out drain_a copy_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy2 copy_mid drain_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
