@@ -11,7 +11,7 @@ xdut vdd 0 en byp trim0 trim1 trim2 vout amp top vout iout x x base dolquietref_
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po
-.nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236
+.nodeset v(xdut.vbg)=1.2 v(vout)=1.2 v(top)=1.236 v(xdut.vref_y)=0.65
 
 * signal into the core loop
 vinj top amp dc 0 ac 1

@@ -15,7 +15,7 @@ xm4 drive mirror vss vss sky130_fd_pr__nfet_01v8 w=264 l=8 ad=76.56 as=76.56 pd=
 
 * second stage, gm/id 24 at 3.5 ua, load gm/id 13 at 12 ua
 xm6 out drive vss vss sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
-xm7 out bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+xm7 out bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64
 
 * miller capacitor, 1.7 pF for 50 degrees at fast_hot
 xcc drive out sky130_fd_pr__cap_mim_m3_1 w=29 l=29

@@ -11,8 +11,6 @@ xtail7 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xtail8 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail9 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail10 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail11 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail12 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, gm/id 24 at 0.93 ua
 xin1 mirror_low xf tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -51,10 +49,11 @@ xdegz sinkz_low vss vss sky130_fd_pr__res_high_po_0p35 l=1094
 xbypx1 vss sinkx_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* mim bypass, 2.6 pf a sink, which completes the bypass near 60 khz and lowers the x terminal
-* at 100 khz from about 12 kohm to 6 kohm. a 46x46 leaves the x loop 45 degrees at fast_hot
-xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* mim bypass, 1.2 pf a sink, which completes the bypass above the chain pole so that
+* vout/vbg does not rise at slow_cold. a 36x36 leaves the x loop under 45 degrees at
+* fast_hot with 200 na a bias unit
+xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * sources two 4x20 in series at 164 na against flicker noise, cascodes gm/id 18
 xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
