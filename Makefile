@@ -47,9 +47,9 @@ reenable: logic
 	done
 
 crossings: logic
-	for corner in fast_hot_low slow_cold_passive_low fast_hot_passive_high; do \
-	  for bench in dc loop_ccii loop_mult loop_core filter startup; do \
-	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0; \
+	for corner in slow_cold_passive_low fast_hot_passive_high slow_hot fast_cold; do \
+	  for bench in dc noise shift psr loop_core loop_ccii loop_mult filter startup; do \
+	    signoff sim $(OUTSIDE) $$bench --corner $$corner --samples 0 --out build/crossings/$$bench-$$corner; \
 	  done; \
 	done
 

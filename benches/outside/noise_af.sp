@@ -12,7 +12,7 @@ xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po
-.nodeset v(xdut.xref.vbg)=1.2 v(vout)=1.2 v(xdut.top)=1.236
+.nodeset v(xdut.xref.vbg)=1.2 v(vout)=1.2 v(xdut.top)=1.236 v(xdut.xref.vref_y)=0.65
 
 .control
 set wr_singlescale
