@@ -110,3 +110,123 @@ README and in doc/results.rst.
        multiplier loop's crossover near 60 to 80 kHz, well below the X resonance. C_eq falls above
        that pole, which the noise bench covers.
      - loop_ccii (pm_ccii), loop_mult (pm_mult), filter
+
+Review of the first cut
+-----------------------
+
+The first cut changed the plan in eight places. It was read against the netlists as built, with
+the recorded figures, and its benches were run at corners, crossings and supply and enable
+sequences that the first cut had not made. The cases below were found that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR14
+     - The chain's dominant pole sat at Z near 15 kHz, so C_eq fell from 2.15 nF at 1 kHz to
+       0.115 nF at 100 kHz, and vout/vbg rose by 4 dB near the multiplier loop's 70 kHz
+       crossover. The specification asks the chain to hold its gain to 100 kHz.
+     - serious
+     - Three attempts did not hold C_eq at 100 kHz to 0.7 of its 1 kHz value. The X terminal of
+       the CCII, degenerated for noise, bounds the ratio near 0.5 even with an ideal chain. The
+       kept multiplier has 0.95 nF of C_hf, so vout/vbg falls without a rise. The row is listed
+       as unmet with its best figure.
+     - filter (ceq_ratio, rise_db), loop_mult, the attempts on the chain bandwidth
+   * - DR15
+     - psr_10k_db was 36.0 dB at ff, 1.62 V and 125 C.
+     - serious
+     - The cause was OTA1 and OTA2, whose diode-side pair devices had 5 mV of drain margin there
+       because vcm rose with a PTAT tail room. The vcm tail resistor is shorter and the OTA load
+       mirrors shorter, and fast_hot_low is a locked corner.
+     - psr at fast_hot_low, dc (margins), psr_paths outside sign-off
+   * - DR16
+     - Under mismatch the smallest multiplier branch fell to 88 nA at slow_cold.
+     - moderate
+     - Bias units of 200 nA in place of 167 nA, larger units, repeated copies of the multiplier
+       bias device.
+     - branch_min (dc, 20 samples at slow_cold)
+   * - DR17
+     - OTA4 folds both halves onto out+, so the mismatch of its PMOS mirrors reaches vout.
+     - moderate
+     - The single output stays, because a grounded capacitor needs one, and is written in the
+       README as a departure. The loads and copies are 40/2 at the same W/L, twice the area.
+     - spread_mc at the four locked corners, shift
+   * - DR18
+     - The 16 Mohm res_xhigh_po of the vref_y filter makes no thermal noise in ngspice.
+     - moderate
+     - Its share is computed from the simulated R, C and transfer to vout and stated with every
+       noise figure.
+     - vref_y_noise outside sign-off, the noise figures in the results
+   * - DR19
+     - The noise margin rests on the flicker exponent of the small pnp unit (af 1.61 against
+       1.30 for the large unit).
+     - moderate
+     - One noise run with af 1.30 on the small unit, recorded.
+     - noise_af outside sign-off
+   * - DR20
+     - The crossings left out loop_ccii, psr, shift and noise, and two crossings.
+     - moderate
+     - ``make crossings`` runs every bench's shortest form at four crossings, recorded with the
+       results.
+     - ``make crossings``
+   * - DR21
+     - The results said that vout had barely moved after 20 us with en low. It falls to about
+       0.15 V.
+     - moderate
+     - Corrected from the waveform.
+     - ``make reenable``, startup_probe outside sign-off
+   * - DR22
+     - The sequencer has no defined state at power-up unless en is low at a clock edge, so with
+       en tied to the supply the bypass may never open, or open at once.
+     - serious
+     - A power-good from the core and a reset of the sequencer. Not built yet.
+     - not built yet, listed in signoff/pending
+   * - DR23
+     - The start-up bench gates its clock with byp, so a run in which byp never falls still
+       meets the settling row.
+     - serious
+     - A free-running bench clock and a row on the moment byp falls. Not built yet.
+     - not built yet, listed in signoff/pending
+   * - DR24
+     - The chain's pole is Gm1 against about 2 to 2.7 pF of gates at Z, so it cannot reach 150 kHz
+       as built.
+     - serious
+     - The Z node was sized first: the Z capacitor is one 26/26 MIM, the OTA load mirrors are
+       8/10. The pole sits near 45 kHz, kept for the spread budget.
+     - filter, noise, spread_mc
+   * - DR25
+     - A faster chain takes damping out of the X terminal.
+     - serious
+     - loop_ccii and loop_mult were run at fast_hot and fast_hot_low with every change of the
+       chain, and the MIM bypass of the sinks was sized for the X loop at fast_hot.
+     - loop_ccii, loop_mult at the four locked corners
+   * - DR26
+     - More C_hf uses up the start_core margin at slow_cold.
+     - moderate
+     - startup at slow_cold was run with each C_hf. The op-amp's output load was raised to
+       16 uA. The multiplier still saturates while the bypass is closed, which a failure note
+       records.
+     - startup at slow_cold
+   * - DR27
+     - A power-good from the bias generator comes up far below the core's minimum supply.
+     - moderate
+     - Power-good from the core with hysteresis. Not built yet.
+     - not built yet, listed in signoff/pending
+   * - DR28
+     - With a clock that runs only during start-up, a power-good reset after byp has fallen
+       closes the bypass for good.
+     - moderate
+     - clk must run whenever en is high, stated in the pin table and the datasheet. Not built
+       yet.
+     - not built yet, listed in signoff/pending
+   * - DR29
+     - The first named cause of DR15, the Z source cascode, is too weak to explain 36 dB.
+     - moderate
+     - The path was found by block supplies and by the branch currents into Z, X and v4 before
+       anything was mended (DR15).
+     - psr_paths outside sign-off

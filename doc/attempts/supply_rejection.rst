@@ -172,3 +172,86 @@ xin1 keeps 94 mV of drain-source voltage at slow_cold against a saturation volta
 The supply current does not change, because the cascode shares the branch of xin1. The largest
 remaining paths are the CCII loads (xload2 at 0.21 V from vdd at slow_cold) and the supply current
 of OTA1 and OTA2 into the Z node and v4, both near −52 dB at slow_cold.
+
+Fast, hot and low supply
+------------------------
+
+At ff, 1.62 V and 125 C (the locked corner fast_hot_low) psr_10k_db was 36.0 dB on the circuits
+of commit b5bfa56, while vbg alone had 62.6 dB. The path was found before anything was changed,
+with two runs at that corner on the schematic.
+
+The first gave each block of the multiplier its own supply pin, on a copy of the multiplier
+netlist with split supplies in scratch/ (not committed), with the AC source on one pin at a time.
+
+.. list-table:: Transfer from one supply pin to vout at 10 kHz (dB)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply of
+     - fast_hot_low
+     - tt
+     - fast_hot
+   * - core, biasgen and filter
+     - −71.5
+     - −78.3
+     - −81.5
+   * - capmult_bias
+     - −33.9
+     - −34.8
+     - −34.6
+   * - CCII
+     - −34.8
+     - −35.4
+     - −35.1
+   * - OTA1 and OTA2
+     - −37.1
+     - −61.7
+     - −62.6
+   * - OTA3
+     - −77.8
+     - −94.9
+     - −94.9
+   * - OTA4
+     - −87.8
+     - −89.7
+     - −88.9
+
+The bias and CCII pins cancel each other, because they carry the gates and the sources of the
+same PMOS sources. OTA1 and OTA2 lose 25 dB at fast_hot_low alone. The second run,
+benches/outside/psr_paths.sp (``make cases``), rebuilds the supply-to-current gain of each branch
+into Z, X and v4 from the operating-point conductances. It showed the OTA pair and load branches
+into Z and v4 moving together by 25 to 38 nA/V with a phase that the tt run does not have, and the
+Z source cascode at 34 nA/V, the same as at tt. The operating point then showed the cause. The
+diode-side device of each OTA1 and OTA2 pair had 73 mV of drain-source voltage and 4.9 mV of
+margin, because vcm sat at 0.975 V and the 8/20 load stack took 0.875 V.
+
+.. list-table:: Attempts at fast_hot_low (schematic)
+   :header-rows: 1
+   :widths: 4 46 14 36
+
+   * - No.
+     - Change
+     - psr (dB)
+     - Other figures
+   * - 0
+     - Baseline (b5bfa56).
+     - 36.0
+     - OTA1 pair margin 4.9 mV, tail margin 170 mV.
+   * - 1
+     - vcm tail resistor 1312 to 900 um.
+     - 49.4
+     - Pair margin 97 mV, tail margin 84 mV (50 mV at slow_cold). psr 48.1 at slow_cold,
+       54.2 at tt, 55.1 at fast_hot.
+   * - 2
+     - Bias units at 200 nA for the mismatch floor, vcm tail 750 um.
+     - 41.5
+     - Pair margin 35 mV. psr 43.7 at slow_cold. pm_ccii 43.9 at fast_hot.
+   * - 3
+     - OTA load mirrors two 8/10 in series (from the chain attempts), conveyor sink MIM bypass
+       24x24.
+     - 51.1
+     - Pair margin 117 mV, tail margin 75 mV. psr 47.3 at slow_cold, 57.9 at tt, 59.1 at
+       fast_hot.
+
+Every run is ``signoff sim CONFIG psr --corner CORNER --samples 0``. The figures of the final
+circuit at every corner are in the results.
