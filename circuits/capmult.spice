@@ -33,7 +33,8 @@ xoutsink pcas_out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 
 xouttop outcas_mid pcas_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutbot pcas_out pcas_out outcas_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input level vcm of every ota, a replica of one degenerated half on 200 mv of tail room
+* input level vcm of every ota, a replica of one degenerated half on 140 mv of tail room.
+* the tail room grows as t, so it is kept short for the drain room of the ota pairs at 125 c
 xcmsource1 vcm pbias cmsource_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmsource2 cmsource_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmpair vcm vcm cm_source vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,6 +1,6 @@
 .subckt ccii vdd vss y x xf z nbias pbias pcas ncas
 
-* tail, twelve units, gm/id 19 at 155 na each
+* tail, ten units, gm/id 19 at 200 na each
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,7 +12,7 @@ xtail8 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 xtail9 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail10 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, gm/id 24 at 0.93 ua
+* input pair, gm/id 24 at 1 ua
 xin1 mirror_low xf tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xin2 stage y tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
@@ -27,14 +27,14 @@ xload2 stage mirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=
 
 * the follower keeps the large x and z gates off the first stage output, so the x
 * terminal stays damped with a few kilohm in series with the base capacitor
-* follower gm/id 26 at 0.66 ua, sink four units
+* follower gm/id 26 at 0.8 ua, sink four units
 xfollow vdd stage gate vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xfsink1 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsink2 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsink3 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfsink4 gate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* x and z sinks share one gate, gm/id 24 at 164 na with 1 meg of degeneration for noise.
+* x and z sinks share one gate, gm/id 24 at 200 na with 1 meg of degeneration for noise.
 * z sits at vcm, about 0.27 v above x, so both sinks are cascoded (gm/id 25) to keep
 * the copy exact
 xcasnx x ncas sinkx_drain vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,7 +55,7 @@ xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=
 xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* sources two 4x20 in series at 164 na against flicker noise, cascodes gm/id 18
+* sources two 4x20 in series at 200 na against flicker noise, cascodes gm/id 18
 xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrcx2 srcx_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasx x pcas sx vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
