@@ -418,7 +418,7 @@ CMPAIR_W, CMPAIR_L = 20, 8
 CMDEG_L, CMTAIL_L = 766, 750
 
 # ccii
-CCII_TAILS = 12
+CCII_TAILS = 10
 CCII_PAIR_W, CCII_PAIR_L = 80, 2
 CASIN_W, CASIN_L = 20, 1
 CCII_LOAD_W, CCII_LOAD_L = 40, 2
@@ -428,19 +428,20 @@ SINK_CAS_W, SINK_CAS_L = 8, 1
 SINK_W, SINK_L = 20, 10
 SINK_DEG_L = 1094
 BYP_W, BYP_L = 30, 20
+BYP_MIM_W = 24
 SRC_W, SRC_L = 4, 20
 SRC_CAS_W, SRC_CAS_L = 2, 1
 
 # ota_degenerated
 DEG_PAIR_W, DEG_PAIR_L = 20, 8
 DEG_R_L = 766
-DEG_LOAD_W, DEG_LOAD_L = 8, 20
+DEG_LOAD_W, DEG_LOAD_L = 8, 10
 OTA2_COUNT = 5
 
 # ota
 OTA_PAIR_W, OTA_PAIR_L = 20, 4
 OTA_LOAD_W, OTA_LOAD_L = 4, 6
-OTA_MIRROR_W, OTA_MIRROR_L = 2, 20
+OTA_MIRROR_W, OTA_MIRROR_L = 2, 5
 
 # ota_do
 DO_TAILS = 8
@@ -456,17 +457,17 @@ DAMP_L = 3.3
 BASE_COLUMNS, BASE_ROWS = 5, 4
 BASE_W = BASE_L = 50
 BASE_GAP = 1.5
-HF_COUNT = 24
-GATES_PER_STRIP = 9
+HF_COUNT = 120
+GATES_PER_STRIP = 14
 HF_W, HF_L = 50, 20
-ZPOLE_COUNT, ZPOLE_W = 2, 46
+ZPOLE_W = 26
 HOLD_COUNT, HOLD_W, HOLD_L = 3, 50, 20
 
 # resistor segment lengths, about the height of the devices in the same row
 BIAS_SEGMENT = 20
 DEG_SEGMENT = 30
 
-PORTS = ["vdd", "vss", "vout", "iout", "vref_y", "ib", "x", "xf"]
+PORTS = ["vdd", "vss", "vout", "iout", "vref_y", "ib", "x", "xf", "base"]
 
 
 def unit(d, g):
@@ -524,6 +525,8 @@ def ccii_block():
         res(n("degx_mid"), VSS, SINK_DEG_L / 2, BYP_W),
         nfet(VSS, n("sinkx_low"), VSS, BYP_W, BYP_L),
         nfet(VSS, n("sinkz_low"), VSS, BYP_W, BYP_L),
+        cap(n("sinkx_low"), VSS, BYP_MIM_W, BYP_MIM_W),
+        cap(n("sinkz_low"), VSS, BYP_MIM_W, BYP_MIM_W),
         pfet(n("sx"), "pbias", n("srcx_mid"), SRC_W, SRC_L),
         pfet(n("sz"), "pbias", n("srcz_mid"), SRC_W, SRC_L),
         pfet(n("srcz_mid"), "pbias", VDD, SRC_W, SRC_L),
@@ -615,7 +618,7 @@ def build():
     bias = bias_block()
     rows = [ota("ota3", "vcm", "v4", "v4")[0] + conveyor[0], conveyor[1]]
     rows += ota_do("ota4", "vcm", "v4", "iout", "pcas_out", "ncas")
-    rows += [bias[0] + bias[1]]
+    rows += [bias[0] + bias[1] + [cap("z", "vcm", ZPOLE_W, ZPOLE_W)]]
     chain = ota_degenerated("ota1", "vcm", "z", "z")
     for k in range(OTA2_COUNT):
         chain += ota_degenerated(f"ota2{'abcde'[k]}", "vcm", "z", "v4")
@@ -626,7 +629,7 @@ def build():
         strips.append(Strip(top, y, parts))
         y += strips[-1].height + STRIP_GAP
 
-    # c_hf and the vcm holding gates under the base capacitor, wired in met1 below its plate
+    # c_hf and the vcm holding gates, wired in met1 because the lowest rows lie under the base capacitor
     base_y = y + 2.0
     gates = [nfet(VSS, "vout", VSS, HF_W, HF_L) for _ in range(HF_COUNT)]
     gates += [nfet(VSS, "vcm", VSS, HOLD_W, HOLD_L) for _ in range(HOLD_COUNT)]
@@ -635,13 +638,8 @@ def build():
         y += strips[-1].height + STRIP_GAP
     right, upper = mim_plates(draw, BASE_COLUMNS, BASE_ROWS, BASE_W, BASE_L, BASE_GAP, 0.0, base_y)
 
-    # z pole beside the base capacitor, below the base capacitor's tabs
-    y = base_y - 1.0
-    for _ in range(ZPOLE_COUNT):
-        strips.append(Strip(top, y, [cap("z", "vcm", ZPOLE_W, ZPOLE_W)], x=right + 4.0))
-        y += strips[-1].height + STRIP_GAP
     centres = [base_y + j * (BASE_L + BASE_GAP) + BASE_L / 2 for j in range(BASE_ROWS)]
-    bottom_y, vout_y = [c for c in centres if c > y + 2.0][:2]
+    bottom_y, top_y = centres[:2]
 
     # spines
     where = {}
@@ -655,12 +653,12 @@ def build():
         strip.wire(spines)
 
     # base capacitor tabs, top plate in met4 and bottom plate in met3
-    draw.box("met4", right - 2.0, vout_y - 1.0, spines["vout"] + 0.3, vout_y + 1.0)
-    draw.via3_pad(spines["vout"], vout_y)
-    draw.via2_pad(spines["vout"], vout_y)
+    draw.box("met4", right - 2.0, top_y - 1.0, spines["base"] + 0.3, top_y + 1.0)
+    draw.via3_pad(spines["base"], top_y)
+    draw.via2_pad(spines["base"], top_y)
     draw.box("met3", right, bottom_y - 1.0, spines["bottom"] + 0.3, bottom_y + 1.0)
     draw.via2_pad(spines["bottom"], bottom_y)
-    where.setdefault("vout", []).append(vout_y)
+    where.setdefault("base", []).append(top_y)
     where.setdefault("bottom", []).append(bottom_y)
 
     for net, x in spines.items():

@@ -66,6 +66,15 @@ def test_conveyor():
     assert_common_centre(parts, "p", "d", ["x"], ["z"])
 
 
+def test_conveyor_bypass_capacitors_are_a_pair():
+    parts = placed(capmult.ccii_block())
+    index = [k for k, p in enumerate(parts) if p.item.kind == "c"]
+    assert len(index) == 2 and index[1] == index[0] + 1
+    first, second = (parts[k] for k in index)
+    assert (first.nets["top"], second.nets["top"]) == ("ccii.sinkx_low", "ccii.sinkz_low")
+    assert first.item is second.item and first.y == second.y
+
+
 def test_every_port_is_labelled_on_metal():
     lib = capmult.build()
     top = next(cell for cell in lib.cells if cell.name == "capmult")
