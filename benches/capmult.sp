@@ -19,9 +19,10 @@ vlevel vbg 0 dc 1.2 ac 1
 xfilt vdd 0 vbg rout byp rfilter
 xload rout 0 gate_load
 
-* ammeter into vout, with the multiplier and conveyor loops closed as in the reference
+* ammeter into vout, with the multiplier and conveyor loops closed and the base capacitor on
+* vout, as in the reference
 vsense rout vout dc 0
-xdut vdd 0 vout vout vref_y ib_mult x x capmult
+xdut vdd 0 vout vout vref_y ib_mult x x vout capmult
 
 .nodeset v(vout)=1.2 v(rout)=1.2
 
