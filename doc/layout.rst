@@ -9,7 +9,7 @@ constants in the script that follow circuits/capmult.spice and the files that it
 .. image:: capmult_layout.png
    :width: 60%
 
-The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit 3d08da5). It
+The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit d07a84a). It
 shows the drawn layers, not a simulation.
 
 Floorplan
@@ -23,17 +23,18 @@ run on vertical met2 spines at the right edge, where each track ends on a via2.
 From the bottom up, the rows hold:
 
 - OTA3 and the first stage of the CCII
-- the X and Z copies of the CCII, their degeneration resistors and bypass gates, and the 3 kohm
-  damping resistor
+- the X and Z copies of the CCII, their degeneration resistors, bypass gates and MIM bypass
+  capacitors, and the 3 kohm damping resistor
 - OTA4
-- capmult_bias
+- capmult_bias, with the 26 by 26 um Z-pole capacitor at its right end
 - OTA1 to OTA2e, two to a row
-- C_hf and the three vcm holding gates, in three rows under the base capacitor
-- the base capacitor of 5 by 4 units of 50 by 50 um, with the two Z-pole units beside it
+- C_hf (120 gates of 50 by 20 um) and the three vcm holding gates, fourteen to a row in nine rows
+- the base capacitor of 5 by 4 units of 50 by 50 um, over the left end of the lower four gate rows
 
-Under the met3 bottom plate of the base capacitor the rows use met1 tracks instead of met3. The top
-plates of the base capacitor are joined in met4 and reach the vout spine through a met4 tab, and the
-bottom plate reaches its spine through a met3 tab. The tabs sit above the Z-pole units.
+The gate rows use met1 tracks instead of met3, because the met3 bottom plate of the base capacitor
+lies over them. The top plates of the base capacitor are joined in met4 and reach the base spine
+through a met4 tab, and the bottom plate reaches its spine through a met3 tab. Both tabs cross the
+right end of the gate rows, which carry no met3 or met4.
 
 Long resistors are straight segments of res_high_po_0p35 at 1 um pitch, joined at alternate ends in
 li, so that both terminals lie at the top. Magic extracts each segment, and LVS merges them in series.
@@ -66,7 +67,9 @@ centre.
      - input pair; loads; X and Z sink cascodes, sinks, degeneration resistors (halves of
        547 um), source stacks and source cascodes
 
-The tail units, the bias block, the bypass gates and the capacitors are not matched.
+The two 24 by 24 um MIM bypass capacitors of the CCII sinks are one cell placed twice, side by side
+in the same row, and the layout tests check that they are adjacent. The tail units, the bias block,
+the bypass gates and the other capacitors are not matched.
 
 Ports
 -----
@@ -81,7 +84,9 @@ Every port is labelled in the top cell on its met2 spine, at the spine's upper e
    * - vdd, vss
      - every body tap, source and supply track
    * - vout
-     - base capacitor top plates (met4), C_hf gates
+     - C_hf gates
+   * - base
+     - base capacitor top plates (met4)
    * - iout
      - OTA4 out+
    * - vref_y
@@ -98,13 +103,15 @@ signoff/capmult.toml is a configuration of kind analog with the corners tt, slow
 and one row on capmult alone. Its bench feeds ib and vref_y from the project's biasgen, with en and
 the start-up kick through the harness's pin drivers and byp held low through the kit buffer. A
 1.2 V bench level reaches vout through rfilter, whose bypass stays open, and vout carries the 2 pF
-buffer gate. iout is tied to vout and xf to x, as in the reference. An ammeter in series with vout
-gives the admittance, and C_eq is its imaginary part over omega at 1 kHz, with C_hf included. The
+buffer gate. iout and base are tied to vout and xf to x, as in the reference. An ammeter in series
+with vout gives the admittance, and C_eq is its imaginary part over omega at 1 kHz, with the 0.95 nF
+of C_hf included. The row's window of 2.2 to 3.8 nF is the 2 nF of the multiplier and C_hf, with
+about 25% either side. The
 harness holds the sequencer's d_cosim model, so the logic must be compiled first (``make logic``,
 which ``make signoff`` runs).
 
-From one ``signoff run signoff/capmult.toml`` on commit 3d08da5 with the fault of the next paragraph
-in place (SIGNOFF PASS, 19 s on this machine):
+From one ``signoff run signoff/capmult.toml`` on commit 00b7b96 with the fault of the next paragraph
+in place (SIGNOFF PASS, 62 s on this machine):
 
 .. list-table::
    :header-rows: 1
@@ -117,26 +124,82 @@ in place (SIGNOFF PASS, 19 s on this machine):
      - 0 s
    * - drc
      - no violation in the kit's KLayout deck or in Magic's full rules
-     - 12 s
+     - 41 s
    * - lvs
-     - pass, 8 ports
-     - 8 s
+     - pass, 308 devices and 9 ports
+     - 20 s
    * - pex
-     - pass, 11.8 pF of wiring capacitance
-     - 8 s
-   * - spec, C_eq at 1 kHz (1.6 to 2.8 nF)
-     - 2.298 nF at tt, 2.518 nF at slow_cold, 2.087 nF at fast_hot (extracted layout)
-     - 11 s
+     - pass, 12.9 pF of wiring capacitance
+     - 20 s
+   * - spec, C_eq at 1 kHz (2.2 to 3.8 nF)
+     - 3.043 nF at tt, 3.275 nF at slow_cold, 2.823 nF at fast_hot (extracted layout)
+     - 24 s
    * - faults
      - caught by lvs
-     - 7 s
+     - 21 s
 
-The area is 175,918 um2 (324 by 544 um). On the schematic the same bench gives 2.198 nF at tt
-(``signoff sim --schematic`` on the same commit), so the extracted wiring adds about 5%.
+The area is 292,975 um2 (352 by 833 um). On the schematic the same bench gives 2.935 nF at tt,
+3.161 nF at slow_cold and 2.717 nF at fast_hot (``signoff sim --schematic`` on commit 9b4e0c8, whose
+layout, bench and configuration are those of the run above), so the extracted wiring adds about 4%.
 
 The planted fault puts the B halves of the degenerated OTA input pairs on the wrong input, a copy
 slip in the interleaved pairs, and LVS reports the unmatched z and vcm nets.
 
-Density and antenna rules were not run, and no mismatch sample was simulated. The reference's own
-benches still simulate the multiplier's schematic, because the models configuration has no layout
-for capmult yet.
+Density and antenna rules were not run, and no mismatch sample was simulated.
+
+Inside the reference
+--------------------
+
+signoff/dolquietref.toml gives capmult its layout, so the reference's benches simulate the netlist
+that Magic extracts from build/layout/capmult.gds, while the other blocks stay schematic. capmult
+stays a leaf in library.cells. The figures below come from ``signoff sim signoff/dolquietref.toml
+BENCH --corner CORNER --samples 0`` on commit 00b7b96, one run for each bench and corner, each of
+about 25 s. The schematic column is the same run with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Extracted, tt
+     - Extracted, fast_hot
+     - Schematic, tt
+   * - vn_int_uv, 10 Hz to 100 kHz (noise)
+     - 48.2
+     - 56.7
+     - 48.4
+   * - vn_10k_nv (noise)
+     - 70.5
+     - 86.1
+     - 71.0
+   * - ceq_1k_nf / ceq_100k_nf (filter)
+     - 2.115 / -0.308
+     - 1.903 / -0.219
+     - 2.010 / -0.257
+   * - ceq_ratio (filter)
+     - -0.145
+     - -0.115
+     - -0.128
+   * - peaking_db (filter)
+     - 0
+     - 0
+     - 0
+   * - pm_mult_deg (loop_mult)
+     - 92.2 at 51.9 kHz
+     - 101.5 at 55.5 kHz
+     - 95.9 at 57.4 kHz
+   * - pm_deg (loop_ccii)
+     - 81.0 at 339 kHz
+     - 60.2 at 544 kHz
+     - 71.2 at 428 kHz
+   * - vout_v (dc)
+     - no value
+     - no value
+     - 1.2033
+
+The dc bench gives no value on the extracted multiplier. It reads the currents and saturation margins
+of named devices inside capmult, and the extracted netlist renames every device, so ngspice stops at
+the first probe (``no such device or model name m.xdut.xref.xmult.xccii.xsrcx2...``). ceq_ratio is
+missed with or without the layout. circuits/dolquietref.spice still holds its estimated wire loads on
+the nets that reach the multiplier (cw_vout, cw_iout, cw_ib and cw_vref), so these runs count part
+of that wiring twice. The slow_cold corner, mismatch samples and the other benches of the reference
+were not run on the extracted multiplier, and neither was a whole sign-off of the reference.
