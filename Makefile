@@ -21,8 +21,9 @@ test:
 signoff: all layout
 	@echo "open rows (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
 	signoff run signoff/capmult.toml
+	signoff run signoff/margins.toml
+	signoff run $(CONFIG)
 
 check: test signoff
 
@@ -36,7 +37,7 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/capmult.gds doc/capmult_layout.png
 
-# runs outside sign-off, recorded in doc/results.rst
+# runs outside sign-off, recorded with the results
 OUTSIDE := benches/outside/crossings.toml
 
 reenable: logic

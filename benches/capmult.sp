@@ -16,22 +16,23 @@ xbias vdd 0 en ib_mult vref_y bias kick byp biasgen
 
 * 1.2 v level through the 80 kohm filter resistor, bypass open, 2 pf buffer gate
 vlevel vbg 0 dc 1.2 ac 1
-xfilt vdd 0 vbg rout byp rfilter
-xload rout 0 gate_load
+xfilt vdd 0 vbg vout byp rfilter
+xload vout 0 gate_load
 
-* ammeter into vout, with the multiplier and conveyor loops closed and the base capacitor on
-* vout, as in the reference
-vsense rout vout dc 0
-xdut vdd 0 vout vout vref_y ib_mult x x vout capmult
+* ammeters into the base capacitor and into ota4 out+, both on vout as in the reference, so
+* that c_hf and the load are left out of the multiplier's own c_eq
+vbase vout base dc 0
+viout vout iout dc 0
+xdut vdd 0 vout iout vref_y ib_mult x x base capmult
 
-.nodeset v(vout)=1.2 v(rout)=1.2
+.nodeset v(vout)=1.2
 
 .control
 op
 echo "vout_v = $&v(vout)"
 echo "vref_y_v = $&v(vref_y)"
 ac lin 1 1k 1k
-let ceq_nf = imag(i(vsense) / v(vout)) / (2 * pi * 1e3) * 1e9
+let ceq_nf = imag((i(vbase) + i(viout)) / v(vout)) / (2 * pi * 1e3) * 1e9
 echo "ceq_nf = $&ceq_nf"
 .endc
 .end
