@@ -307,3 +307,45 @@ output stage was left as it was.
 Holding C_eq to 100 kHz needs an X terminal well below 5 kΩ at 100 kHz that is damped by
 something other than series resistance, which means more current or a faster loop in the CCII X
 stage. Its sources and source cascodes, which set that current, were outside this work.
+
+Merged multiplier
+-----------------
+
+The kept multiplier was then merged with the changes made for supply rejection and for the
+mismatch floor (bias units at 200 nA, a shorter vcm tail, larger bias units, OTA4 loads 40/2).
+The larger X-stage currents took pm_ccii at fast_hot to 40.6°, and no damping resistor between
+1.5 and 4 kΩ brought it back above 44°. A smaller MIM bypass of the sinks did, at the cost of a
+little C_eq at 100 kHz.
+
+.. list-table:: Sink MIM bypass on the merged multiplier (schematic, tt, slow_cold, fast_hot, fast_hot_low)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - MIM
+     - pm_ccii (deg)
+     - rise_db
+     - ceq_ratio
+   * - 36x36
+     - 49.5, 88.6, 40.6, 55.9
+     - not kept from that run
+     - −0.11, −0.13, −0.06, −0.07
+   * - 26x26
+     - 67.2, 87.1, 50.3, 65.7
+     - 0, 0.02, 0, 0
+     - −0.12, −0.13, −0.07, −0.09
+   * - 24x24 (kept)
+     - 71.2, 84.6, 51.6, 67.5
+     - 0, 0.07, 0, 0
+     - −0.13, −0.14, −0.07, −0.09
+   * - 20x20
+     - 80.6, 79.2, 54.4, 71.3
+     - 0.02, 0.25, 0, 0
+     - −0.13, −0.14, −0.07, −0.09
+   * - none
+     - 84.0, 61.8, 63.9, 84.9
+     - 0.36, 1.27, 0, 0
+     - −0.16, −0.15, −0.09, −0.10
+
+Each run is ``signoff sim signoff/dolquietref.toml BENCH --corner CORNER --samples 0`` with BENCH
+loop_ccii and filter, on the circuits of commit 35ba2d3 with the MIM size changed. The figures of
+the merged multiplier at every corner, on the extracted layout, are in the results.
