@@ -16,14 +16,14 @@ xbias vdd 0 en ib_mult vref_y bias kick byp biasgen
 
 * 1.2 v level through the 80 kohm filter resistor, bypass open, 2 pf buffer gate
 vlevel vbg 0 dc 1.2 ac 1
-xfilt vdd 0 vbg vout byp rfilter
+xfilt vdd 0 vbg vout byp iout_mult iout rfilter
 xload vout 0 gate_load
 
 * ammeters into the base capacitor and into ota4 out+, both on vout as in the reference, so
 * that c_hf and the load are left out of the multiplier's own c_eq
 vbase vout base dc 0
 viout vout iout dc 0
-xdut vdd 0 vout iout vref_y ib_mult x x base capmult
+xdut vdd 0 vout iout_mult vref_y ib_mult x x base capmult
 
 .nodeset v(vout)=1.2
 

@@ -17,8 +17,8 @@ xamp vdd vss bias inp inn amp drive bgr_opamp
 xcore vbg vss trim0 trim1 trim2 top inp inn bgr_core
 
 * filter
-xfilt vdd vss vbg rout byp rfilter
-xmult vdd vss vout iout vref_y ib_mult x xf base capmult
+xfilt vdd vss vbg rout byp iout_mult iout rfilter
+xmult vdd vss vout iout_mult vref_y ib_mult x xf base capmult
 
 * wire estimates
 cw_vbg vbg vss 30f

@@ -1,4 +1,4 @@
-.subckt rfilter vdd vss vbg vout byp
+.subckt rfilter vdd vss vbg vout byp iout_mult iout
 
 * filter resistor, 80 kohm
 * res_high_po in place of res_xhigh_po, whose behavioural body in ngspice makes no thermal
@@ -18,5 +18,10 @@ xmbyp vout gate nbyp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xmdrvn gate byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdrvp gate byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcgate vss gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* multiplier output parted from vout while the bypass is closed. during start-up the vout edge
+* drives x out of the conveyor range, the chain rails, and ota4 would otherwise load vbg
+* through the bypass until x recovers. it is on with its gate at vss and vout at 1.2 v
+xmpart iout byp iout_mult vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends rfilter
