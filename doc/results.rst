@@ -1,19 +1,21 @@
 Results
 =======
 
-Every figure here comes from the schematic: the transistor netlists of circuits/ with junction
-areas and estimated wire loads, simulated in ngspice through ``signoff sim`` or ``signoff run`` on
-the kit's models. The extracted multiplier has been simulated only in its own configuration (see
-Multiplier layout, Sign-off), and the model is not built, so no figure here comes from either. The
-circuits are those of commit 23583f6.
+The figures of the sign-off corners come from the reference with its multiplier simulated from
+the extracted layout (capmult, extracted by Magic with capacitance only, from the GDS that
+``make layout`` draws) and every other block from its schematic, that is its transistor netlist
+with junction areas and estimated wire loads. The sign-off labels these rows "schematic", because
+most blocks are schematics. Branch currents and device margins, and the runs outside sign-off,
+come from the schematic of every block, multiplier included, because the extraction renames the
+multiplier's devices. Runs are on the circuits of commit 8ed9399 unless another commit is named.
 
 Sign-off corners
 ----------------
 
-From one ``signoff run signoff/dolquietref.toml`` (SIGNOFF OPEN, the open rows being the model, the
-logic bench and the flow). The operating-point benches drive byp low through the kit buffer, and
-each printed the bypass level that it simulated (byp at a few nV at every corner, 1.62 to 1.98 V in
-the bypass runs of loop_core and shift).
+From one ``signoff run signoff/dolquietref.toml``, which ended SIGNOFF OPEN in 262 s on 8 cores.
+Its open rows are the model, the logic bench, the flow and ceq_ratio. The operating-point benches
+drive byp low through the kit buffer and printed the bypass level that they simulated (a few nV to
+1.4 µV at every corner, and vdd in the bypass runs of loop_core and shift).
 
 .. list-table::
    :header-rows: 1
@@ -22,102 +24,152 @@ the bypass runs of loop_core and shift).
      - tt
      - slow_cold
      - fast_hot
+     - fast_hot_low
    * - vout_v (dc)
-     - 1.20039 V
-     - 1.19416 V
-     - 1.19520 V
+     - 1.20331 V
+     - 1.19745 V
+     - 1.19880 V
+     - 1.19864 V
+   * - vbg_v (dc)
+     - 1.20279 V
+     - 1.19705 V
+     - 1.19805 V
+     - 1.19786 V
    * - vn_int_uv, 10 Hz to 100 kHz (noise)
-     - 48.8 µV
-     - 43.9 µV
-     - 56.9 µV
+     - 48.2 µV
+     - 42.1 µV
+     - 56.7 µV
+     - 56.5 µV
    * - vn_10k_nv (noise)
-     - 91.8 nV/√Hz
-     - 78.0 nV/√Hz
-     - 113.4 nV/√Hz
+     - 70.5 nV/√Hz
+     - 60.7 nV/√Hz
+     - 86.1 nV/√Hz
+     - 86.5 nV/√Hz
    * - shift_mv (shift)
-     - 0.160
-     - 0.121
-     - 0.230
+     - 0.60
+     - 0.45
+     - 0.85
+     - 0.88
    * - tc_ppm at 1.8 V (tc)
-     - 36.5
-     - 35.2
-     - 38.7
+     - 36.6
+     - 34.7
+     - 39.5
+     - 39.5
    * - psr_10k_db, at vout (psr)
-     - 54.1 dB
-     - 46.4 dB
-     - 55.0 dB
+     - 57.4 dB
+     - 45.7 dB
+     - 58.8 dB
+     - 49.8 dB
    * - psr_vbg_10k_db, at vbg (psr)
-     - 62.1 dB
-     - 48.9 dB
-     - 64.1 dB
-   * - idd_ua, filter active, 8 ms after power-up (idd)
-     - 27.1 µA
+     - 62.0 dB
+     - 46.0 dB
+     - 63.5 dB
+     - 62.7 dB
+   * - idd_ua, filter active, settled (idd)
+     - 32.6 µA
      - not run
      - not run
+     - not run
+   * - idd_op_ua, operating point (dc)
+     - 32.6 µA
+     - 22.7 µA
+     - 48.7 µA
+     - 47.2 µA
    * - pm_filter_deg / pm_bypass_deg (loop_core)
-     - 62.6 / 67.3
-     - 70.4 / 71.9
-     - 53.9 / 61.7
+     - 58.9 / 66.3
+     - 64.8 / 71.7
+     - 50.9 / 59.1
+     - 51.8 / 60.2
    * - pm_deg, CCII loop (loop_ccii)
-     - 77.5 at 278 kHz
-     - 74.0 at 132 kHz
-     - 55.0 at 563 kHz
-   * - pm_mult_deg, multiplier loop (loop_mult)
-     - 61.4 at 66 kHz
-     - 57.0 at 57 kHz
-     - 67.5 at 75 kHz
-   * - peaking_db (filter)
-     - 0
-     - 0
-     - 0
+     - 80.9 at 340 kHz
+     - 81.9 at 97 kHz
+     - 60.1 at 545 kHz
+     - 75.6 at 454 kHz
+   * - pm_mult_deg (loop_mult)
+     - 92.1 at 52 kHz
+     - 87.3 at 42 kHz
+     - 101.4 at 56 kHz
+     - 101.0 at 52 kHz
+   * - peaking_db / rise_db (filter)
+     - 0 / 0.09
+     - 0 / 0.24
+     - 0 / 0
+     - 0 / 0
    * - ceq_1k_nf / ceq_100k_nf (filter)
-     - 2.15 / 0.115
-     - 2.35 / 0.123
-     - 1.95 / 0.118
+     - 2.115 / −0.308
+     - 2.341 / −0.290
+     - 1.903 / −0.220
+     - 1.953 / −0.245
+   * - ceq_ratio (filter)
+     - −0.146
+     - −0.124
+     - −0.115
+     - −0.125
    * - settle_ms / core_ms / bias_ms (startup)
-     - 0.741 / 0.557 / 0.0067
-     - 0.995 / 0.767 / 0.0056
-     - 0.538 / 0.380 / 0.0064
-   * - branch_min_na, smallest multiplier branch (dc)
-     - 164
-     - 113
-     - 247
-   * - saturation margin, OTA4 out+ source / cascode (dc)
-     - 105 / 373 mV
-     - 79 / 255 mV
-     - 144 / 475 mV
-   * - saturation margin, op-amp output load (dc)
-     - 454 mV
-     - 314 mV
-     - 587 mV
+     - 0.767 / 0.111 / 0.0073
+     - 2.127 / 0.154 / 0.0052
+     - 0.535 / 0.083 / 0.0068
+     - 0.604 / 0.085 / 0.0061
+   * - byp_fall_ms (startup)
+     - 1.013
+     - 1.013
+     - 1.013
+     - 1.013
+   * - spread_mc, sigma/mean of 20 samples (dc)
+     - 0.00361
+     - 0.00357
+     - 0.00388
+     - 0.00391
 
-spread_mc, the sigma over mean of vout over 20 mismatch samples with fixed seeds at tt, is 0.0040
-against 0.00667. Mismatch was run at tt only, as the row asks. The supply current row holds at tt
-alone; the dc bench's operating point draws 18.8 µA at slow_cold and 40.6 µA at fast_hot.
+The supply current row holds at tt alone. spread_mc stays under 0.00667 at every corner, and the
+row vout holds in every sample. ``signoff run signoff/margins.toml`` (SIGNOFF PASS, schematic)
+holds the smallest multiplier branch at 100 nA or more in each of 20 mismatch samples at
+slow_cold: the lowest is 114.5 nA and the highest 150.3 nA.
+
+Extraction changes little. On the schematic of the same commit, noise is 48.4 µV and
+71.0 nV/√Hz at tt, pm_ccii 71.2° and pm_mult 95.9° at tt, and ceq_1k_nf 2.01 nF. The multiplier's
+own configuration, ``signoff run signoff/capmult.toml``, passed DRC, LVS (308 devices and 9 ports),
+extraction and its C_eq row (2.117 nF at tt, 2.344 nF at slow_cold, 1.905 nF at fast_hot on the
+extracted layout, window 1.6 to 2.8 nF) with SIGNOFF PASS, and both of its faults were caught by
+LVS. The layout is described in the layout document.
 
 The noise figures leave out one known source. The 16 Mohm res_xhigh_po of the vref_y filter in
-biasgen makes no thermal noise in ngspice (doc/failures/rfilter-xhigh-noise.rst), and a hand estimate
-puts its share at about 2.5 µV from 10 Hz to 100 kHz, which added in quadrature moves 56.9 µV by
-less than 0.1 µV. The noise is also an estimate for a circuit that is clocked during start-up only,
-and .noise is run with the clock stopped and the bypass open.
+biasgen makes no thermal noise in ngspice. Its share was computed from the schematic
+(benches/outside/vref_y_noise.sp, ``make cases``, commit ced286b): the filter is 15.9 Mohm at tt,
+18.3 Mohm at slow_cold and 13.5 Mohm at fast_hot, its pole sits at 155, 130 and 188 Hz, and its
+4kTR noise passed to vout by the multiplier is 2.5 µV at tt, 2.2 µV at slow_cold and 2.9 µV at
+fast_hot from 10 Hz to 100 kHz. Added in quadrature it raises the noise figures by less than
+0.1 µV. The noise is also an estimate for a circuit that is clocked during start-up only, and
+.noise is run with the clock stopped and the bypass open.
 
-The start-up transient is also the kick that would show an oscillation of the multiplier loop. Over
-the last millisecond of the run (2.5 to 3.5 ms) vout moves by 0.1 µV peak to peak at tt, 2.8 µV at
-slow_cold and 9.1 µV at fast_hot, a slow drift with no ringing.
+The multiplier's own C_eq falls above its chain pole near 45 kHz and is negative at 100 kHz, so
+ceq_ratio is missed at every corner (the attempts on the chain bandwidth). The response from vbg to
+vout still falls without a rise of more than 0.24 dB.
 
-Start-up run time
------------------
+Start-up
+--------
 
-The start-up bench (3.5 ms at reltol 1e-5 with the sequencer in d_cosim) took 84 s at tt, 94 s at
-slow_cold and 80 s at fast_hot of wall-clock time, each through ``signoff sim ... startup --corner
-CORNER --samples 0`` on a machine that was running other simulations at the same time. Each is well
-within 5 minutes.
+While the bypass is closed the multiplier's output is parted from vout, because the vout edge of
+start-up drives X out of the conveyor's range and rails the chain until X recovers, about 0.8 ms
+at slow_cold. Before that change the chain loaded vbg through the bypass, and start_core was
+1.013 ms at slow_cold on the extracted multiplier. The bypass now opens with vbg settled, and the
+output settles within 0.5 to 2.2 ms of enable. The slow_cold figure is the longest because X is
+still recovering when the bypass opens there.
+
+vbg goes below ground for under a microsecond when en rises: to −0.28 V at slow_cold, −0.19 V at
+tt and −0.09 V at fast_hot (benches/outside/startup_probe.sp, ``make cases``, commit ced286b).
+When en releases the start-up kick, the kick driver pulls the op-amp's first-stage output down,
+and the Miller capacitor carries that edge onto top while the output device turns off and the
+output stage is not yet biased. vbg follows top through the divider. The pnp emitters stay
+reverse biased (emitter down to −0.50 V with the base at ground). The drain junction of the
+op-amp output device on top is forward biased by up to 0.33 V but carries at most 0.16 nA at tt,
+1.6 pA at slow_cold and 24 nA at fast_hot, so no junction conducts significantly.
 
 Re-enable with the supply up
 ----------------------------
 
 ``make reenable`` runs the start-up bench with en low at 1.5 ms, for 20 µs or for 1 ms, and times
-the second enable (benches/outside, schematic).
+the second enable (benches/outside, schematic, commit ced286b).
 
 .. list-table::
    :header-rows: 1
@@ -129,74 +181,173 @@ the second enable (benches/outside, schematic).
      - bias_ms
    * - 20 µs
      - slow_cold
-     - 0.305
-     - 0.074
-     - 0.0051
+     - 0.391
+     - 0.106
+     - 0.0108
    * - 1 ms
      - slow_cold
-     - 0.978
-     - 0.750
-     - 0.0056
+     - 1.733
+     - 0.935
+     - 0.0052
    * - 20 µs
      - fast_hot
-     - 0.278
-     - 0.118
-     - 0.0063
+     - 0.166
+     - 0.066
+     - 0.0058
    * - 1 ms
      - fast_hot
-     - 0.491
-     - 0.334
-     - 0.0064
+     - 0.455
+     - 0.083
+     - 0.0068
 
-The start-up circuit was re-armed in every case and the bias came back within 7 µs. After 20 µs the
-output had barely moved, so it is within 1 mV again before the bypass reopens.
+The start-up circuit was re-armed in every case, and the bias came back within 11 µs. The output
+does not hold its level while en is low, because the bypass closes and the core is off. In 20 µs
+vout falls to 0.85 V at slow_cold, 0.72 V at tt and 0.54 V at fast_hot (startup_probe, the same
+stimulus), and it is back within 1 mV before the bypass reopens, as the table shows. These runs
+predate the parting of the multiplier's output during the bypass.
 
-Corner crossings
-----------------
+Flicker exponent of the small pnp
+---------------------------------
 
-``make crossings`` runs dc, loop_mult, loop_core and startup at the crossings that the ranges allow,
-outside sign-off (benches/outside/crossings.toml, schematic).
+The kit gives the 0.68 µm pnp unit an af of 1.607 and the 3.4 µm unit 1.30 with the same kf.
+benches/outside/noise_af.sp sets af to 1.30 on all 100 units of Q1 and Q2 and repeats the noise
+bench (``make cases``, schematic, commit ced286b).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - fast_hot_low (ff, 1.62 V, 125 C)
-     - slow_cold_passive_low (ss, 1.62 V, -40 C, R and C low)
-     - fast_hot_passive_high (ff, 1.98 V, 125 C, R and C high)
-   * - vout_v
-     - 1.1949 V
-     - 1.1944 V
-     - 1.1927 V
-   * - pm_mult_deg
-     - 67.3
-     - 58.0
-     - 66.7
-   * - pm_filter_deg / pm_bypass_deg
-     - 55.3 / 62.6
-     - 66.9 / 69.3
-     - 58.0 / 64.3
-   * - settle_ms / core_ms
-     - 0.58 / 0.41
-     - 0.56 / 0.42
-     - 1.31 / 0.83
-   * - OTA4 out+ margins, source / cascode
-     - 138 / 122 mV
-     - 90 / 238 mV
-     - 126 / 506 mV
-   * - branch_min_na
-     - 238
-     - 153
-     - 186
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vn_int_uv, kit af
+     - 48.4 µV
+     - 42.2 µV
+     - 57.0 µV
+   * - vn_int_uv, af 1.30
+     - 61.8 µV
+     - 59.7 µV
+     - 66.3 µV
+   * - pnp flicker share at vout, kit af and af 1.30
+     - 2.6, 38.5 µV
+     - 2.9, 42.2 µV
+     - 2.3, 33.8 µV
+   * - vn_10k_nv, af 1.30
+     - 72.0 nV/√Hz
+     - 61.5 nV/√Hz
+     - 88.1 nV/√Hz
 
-Before the last change to the multiplier the fast_hot_low crossing failed: pm_mult_deg was -43.7,
-OTA4's out+ cascode was 96 mV into triode and vout sat 4.8 mV above vbg. The cause and the fix are
-in doc/attempts/fast_hot_low.rst. These crossings are recorded runs and not rows of the sign-off
-configuration, which signoff/pending lists.
+With the lower exponent the integrated noise still meets 80 µV at every corner.
+
+Supply paths at fast_hot_low
+----------------------------
+
+benches/outside/psr_paths.sp rebuilds the supply-to-current gain of each branch into Z, X and v4
+from the operating-point conductances. The attempts on supply rejection give the path that it
+found and the fix. On the final circuit at fast_hot_low the pair and load branches of OTA1 and
+OTA2 move by 25 to 27 nA/V, nearly in phase opposition, and psr_10k_db is 51.0 dB in that run
+(``make cases``, schematic, commit ced286b).
+
+Corner crossings
+----------------
+
+``make crossings`` runs every bench's shortest form at the crossings that the ranges allow,
+outside sign-off (benches/outside/crossings.toml, schematic, circuits of commit 6c6a1b2, before
+the multiplier's output was parted during the bypass). fast_hot_low is now a locked corner. The
+start-up bench was run again at each crossing on commit 8ed9399.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - slow_cold_passive_low
+     - fast_hot_passive_high
+     - slow_hot
+     - fast_cold
+   * - vout_v (dc)
+     - 1.1974 V
+     - 1.1962 V
+     - 1.1980 V
+     - 1.1956 V
+   * - vn_int_uv / vn_10k_nv (noise)
+     - 43.5 / 67.9
+     - 56.1 / 79.6
+     - 53.8 / 80.3
+     - 45.3 / 67.0
+   * - shift_mv (shift)
+     - 0.30
+     - 0.63
+     - 0.59
+     - 0.35
+   * - psr_10k_db (psr)
+     - 43.3 dB
+     - 59.0 dB
+     - 50.8 dB
+     - 59.9 dB
+   * - pm_filter_deg / pm_bypass_deg (loop_core)
+     - 60.5 / 68.0
+     - 55.7 / 62.6
+     - 57.1 / 64.2
+     - 58.8 / 66.2
+   * - pm_deg (loop_ccii)
+     - 85.7
+     - 58.8
+     - 87.5
+     - 62.9
+   * - pm_mult_deg (loop_mult)
+     - 103.9
+     - 92.8
+     - 93.2
+     - 101.3
+   * - peaking_db / rise_db (filter)
+     - 0 / 0
+     - 0 / 0.007
+     - 0 / 0
+     - 0 / 0
+   * - ceq_1k_nf / ceq_ratio (filter)
+     - 1.788 / −0.126
+     - 2.264 / −0.129
+     - 2.275 / −0.129
+     - 1.771 / −0.106
+   * - branch_min_na (dc)
+     - 183
+     - 223
+     - 209
+     - 193
+   * - OTA1 pair / tail margin (dc)
+     - 110 / 46 mV
+     - 486 / 102 mV
+     - 154 / 74 mV
+     - 455 / 66 mV
+   * - OTA4 out+ source / cascode margin (dc)
+     - 98 / 222 mV
+     - 138 / 486 mV
+     - 136 / 126 mV
+     - 98 / 584 mV
+   * - X sink margin (dc)
+     - 78 mV
+     - 38 mV
+     - 90 mV
+     - 43 mV
+   * - settle_ms / core_ms, before the output was parted (startup)
+     - 0.724 / 0.532
+     - 2.162 / 1.013
+     - 1.120 / 0.730
+     - 0.783 / 0.599
+   * - settle_ms / core_ms, with the output parted (startup)
+     - 0.576 / 0.116
+     - 1.832 / 0.109
+     - 0.778 / 0.113
+     - 0.637 / 0.104
+
+At fast_hot_passive_high, core_ms was 1.013 ms, over the 1 ms of the row start_core, before the
+multiplier's output was parted during the bypass. Every other figure meets its row at every
+crossing, except ceq_ratio, which misses everywhere. These crossings are recorded runs and not
+rows of the sign-off, which signoff/pending lists.
 
 Not run
 -------
 
-Mismatch at slow_cold and fast_hot, the supply current at those corners as a row, noise, shift,
-tc and psr at the crossings, and the reference's benches on the extracted multiplier have not been
-run.
+Mismatch at the crossings, the supply current at other corners as a row, tc at the crossings,
+and the flicker, body-noise and start-up cases on the extracted multiplier have not been run. No
+figure comes from the model, which is not built.

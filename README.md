@@ -24,46 +24,51 @@ cycles of the 100 kHz clock after enable, so start-up is not slowed by the filte
 
 ## Results
 
-All figures below come from the schematic (transistor netlists with junction areas and estimated
-wire loads, no extracted layout), from one `signoff run signoff/dolquietref.toml` on the circuits
-of commit 23583f6, which ended SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low). The worst
-value is given with its corner.
+The figures below come from one `signoff run signoff/dolquietref.toml` on the circuits of commit
+8ed9399, which ended SIGNOFF OPEN, with the multiplier simulated from its extracted layout and the
+other blocks from their schematics (transistor netlists with junction areas and estimated wire
+loads). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high), fast_hot (ff, 1.98 V, 125 C, low) and fast_hot_low (ff, 1.62 V, 125 C, low). The worst value
+is given with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| noise, 10 Hz to 100 kHz | at most 80 uV | 56.9 uV | fast_hot | met on the schematic, not yet with the multiplier extracted |
-| shift, bypass closed to filter active | at most 3 mV | 0.23 mV | fast_hot | met |
-| tc, box method, 1.8 V | at most 60 ppm/C | 38.7 ppm/C | fast_hot | met |
-| startup, within 1 mV | at most 3 ms | 0.99 ms | slow_cold | met |
-| psr at 10 kHz | at least 40 dB | 46.4 dB | slow_cold | met |
+| noise, 10 Hz to 100 kHz | at most 80 uV | 56.7 uV | fast_hot | met, multiplier extracted |
+| shift, bypass closed to filter active | at most 3 mV | 0.88 mV | fast_hot_low | met |
+| tc, box method, 1.8 V | at most 60 ppm/C | 39.5 ppm/C | fast_hot | met |
+| startup, within 1 mV | at most 3 ms | 2.13 ms | slow_cold | met |
+| psr at 10 kHz | at least 40 dB | 45.7 dB | slow_cold | met |
 | spread, 3 sigma (model) | at most 2% | | | open: the model is not built |
-| idd | at most 40 uA | 27.1 uA | tt | met |
-| noise_10k (stretch) | at most 100 nV/rtHz | 113.4 nV/rtHz | fast_hot | missed, stretch |
+| idd | at most 40 uA | 32.6 uA | tt | met |
+| noise_10k (stretch) | at most 100 nV/rtHz | 86.5 nV/rtHz | fast_hot_low | met |
 | noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | | | open: the model is not built |
-| vout_typical | 1.188 to 1.212 V | 1.2004 V | tt | met |
-| vout | 1.164 to 1.236 V | 1.1942 V | slow_cold | met |
-| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0040 | tt | met |
-| pm_core, filter active | at least 45 deg | 53.9 deg | fast_hot | met |
-| pm_core_bypass | at least 45 deg | 61.7 deg | fast_hot | met |
-| pm_ccii | at least 45 deg | 55.0 deg | fast_hot | met |
-| pm_mult | at least 45 deg | 57.0 deg | slow_cold | met |
+| vout_typical | 1.188 to 1.212 V | 1.2033 V | tt | met |
+| vout | 1.164 to 1.236 V | 1.1975 V | slow_cold | met |
+| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0039 | fast_hot_low | met |
+| pm_core, filter active | at least 45 deg | 50.9 deg | fast_hot | met |
+| pm_core_bypass | at least 45 deg | 59.1 deg | fast_hot | met |
+| pm_ccii | at least 45 deg | 60.1 deg | fast_hot | met |
+| pm_mult | at least 45 deg | 87.3 deg | slow_cold | met |
 | filter_peaking | at most 1 dB | 0 dB | all | met |
-| ceq_ratio, C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.153 | slow_cold | missed (added after the run above) |
-| start_bias, within 5% | at most 1 ms | 0.0067 ms | tt | met |
-| start_core, within 1% | at most 1 ms | 0.77 ms | slow_cold | met |
+| start_bias, within 5% | at most 1 ms | 0.0073 ms | tt | met |
+| start_core, within 1% | at most 1 ms | 0.154 ms | slow_cold | met |
 | model_noise | at most 1.5 dB | | | open: the model is not built |
 | logic_failures, logic_checks, logic_reset | 0, at least 1, 0 | | | open: the logic bench is not built |
 | flow_violations and the four slacks | 0, at least 0 ns | | | open: the flow is not built |
+| ceq_ratio (own), C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.146 | tt | missed after three attempts |
+| branch_min (own), smallest multiplier branch, 20 samples | at least 100 nA | 114.5 nA | slow_cold | met, schematic (signoff/margins.toml) |
+| ceq (own, multiplier alone) | 1.6 to 2.8 nF | 1.905 nF | fast_hot | met, extracted (signoff/capmult.toml) |
 
-The multiplier was changed after that run (doc/attempts/chain_bandwidth.rst), and its figures
-there come from `signoff sim` runs on the schematic, not from a whole sign-off run. Its own C_eq,
-with C_hf and the load left out, is 1.96 nF at 1 kHz at tt (2.16 nF slow_cold, 1.76 nF fast_hot),
-and the row ceq_ratio is missed at every corner.
-The planted fault (OTA4's inputs swapped) turns pm_mult negative and is caught. doc/results.rst
-gives every figure at every corner, the runs outside sign-off and what was not run.
-The multiplier's layout passes DRC and LVS, and its extracted netlist meets its own C_eq row at
-every corner (signoff/capmult.toml). doc/layout.rst gives the layout's figures.
+The multiplier's own C_eq is 2.12 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
+negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
+The 16 Mohm body of the vref_y filter makes no noise in ngspice, and its share, computed apart,
+is 2.2 to 2.9 uV, which adds less than 0.1 uV to the noise figures. The multiplier's layout passes
+DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It covers 292,975 um2, against
+about 1 mm2 of cap_mim_m3_1 that 2 nF would take as a plain capacitor. The planted faults are
+caught: the core op-amp's inputs swapped (vout), a pair half drawn on the wrong input in the
+layout (LVS) and OTA4's inputs swapped in the schematic (LVS). doc/results.rst gives every figure
+at every corner and crossing, the runs outside sign-off and what was not run, and doc/layout.rst
+the layout.
 
 ## Design
 
@@ -77,27 +82,34 @@ low.
 
 In the multiplier the X and Z stages of the CCII are degenerated common-source sinks that share one
 gate, driven through a follower, with 3 kohm of res_high_po in series with the base capacitor to damp
-the X terminal. Depletion gates and a 2.6 pF MIM bypass the degeneration of each sink. OTA1 and OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that
-the noise of that level cancels along the chain. OTA4 is single-ended, and its out+ collects both
+the X terminal. Depletion gates and a 1.2 pF MIM bypass the degeneration of each sink. OTA1 and
+OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that the noise of that level
+cancels along the chain. Every bias of the multiplier is a unit of 200 nA at tt, so that no branch
+falls under 100 nA at slow_cold under mismatch. OTA4 is single-ended, and its out+ collects both
 halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
 sits at the Z node near 45 kHz, and 0.95 nF of nfet gate (C_hf) at vout keeps the multiplier loop's
 gain above that pole near 2, so the loop has more than 90 degrees of margin and the response from
 vbg to vout falls without a rise. C_eq is about 2 nF at 1 kHz and falls to half near 30 kHz. It does
-not hold to 100 kHz, because the X terminal is still about 6 kohm there.
+not hold to 100 kHz, because the X terminal is still about 6 kohm there. While the bypass is
+closed a PMOS in the filter block parts OTA4's out+ from vout, because the start-up edge of vout
+drives X out of the conveyor's range and the railed chain would otherwise load vbg through the
+bypass.
 
-The plan was changed in these places by the first cut:
+The plan was changed in these places. The first three rows and the OTA4 row also depart from the
+specification's own words, and signoff/pending lists them while they stand.
 
 | Plan | Built | Reason |
 |---|---|---|
 | Q1 and Q2 of pnp_05v5_W3p40L3p40, N = 8 | 4 and 96 units of pnp_05v5_W0p68L0p68, N = 24 | pnp flicker noise (doc/attempts/core_noise.rst) |
 | op-amp drives vbg | op-amp drives top, vbg is a divider tap with about 10 kohm source impedance | 1.200 V at the TC-flat point of the kit's pnp |
 | filter resistor in res_xhigh_po | res_high_po_0p35, l = 79.4 | the behavioural body of res_xhigh_po in ngspice makes no thermal noise and gives false operating points (doc/failures) |
-| chain pole at 150 to 250 kHz | at the Z node, near 45 kHz, with 0.95 nF of C_hf | the X terminal is about 6 kohm at 100 kHz, and faster chains left the CCII loop short of margin (doc/attempts/chain_bandwidth.rst) |
-| OTA4 with differential outputs and a dummy load | single-ended, out+ collects both halves | headroom above vout and M as a device ratio |
+| chain pole at 150 to 250 kHz, gain held to 100 kHz as the specification asks | at the Z node, near 45 kHz, with 0.95 nF of C_hf, C_eq negative at 100 kHz | the X terminal is about 6 kohm at 100 kHz, and faster chains left the CCII loop short of margin after three attempts (doc/attempts/chain_bandwidth.rst) |
+| OTA4 with cascoded differential outputs, as the specification names it, and a dummy load | single-ended, out+ collects both halves | a grounded capacitor needs one output, headroom above vout, and M as a device ratio |
 | CCII X stage class AB | class A sinks, sourcing limited to about 160 nA | headroom at the 0.6 to 0.9 V levels of X and Z |
 | vref_y filtered only | its filter is shorted while byp is high | vref_y settles before the bypass opens (doc/failures/vref-y-settling.rst) |
 
-These changes have not yet had a design review of their own, which signoff/pending lists.
+The first cut's changes were reviewed (doc/design_review.rst, DR14 to DR29). The revisions made
+since then have not had a review of their own, which signoff/pending lists.
 
 ## Pins
 
@@ -123,15 +135,20 @@ Icarus Verilog, make and Python 3 with NumPy, gdstk and matplotlib, with the SKY
     make layout-png   # its picture in doc/
     make check        # the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command, and `.ci/run` installs the Python packages and calls it. On a
-clean clone on 8 cores `.ci/run` took 94 s. Its last
-line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the list of open rows in signoff/pending, which `make check` prints first.
+`make check` is the test command, and `.ci/run` installs the Python packages and calls it. It runs
+`signoff run` on signoff/capmult.toml (the drawn multiplier alone: DRC, LVS, extraction and its
+C_eq row), signoff/margins.toml (branch currents and device margins on the schematic) and
+signoff/dolquietref.toml (every row of the specification, multiplier extracted), in that order.
+On a clean clone on 8 cores `.ci/run` took CI_TIME. Its last line is the verdict of `signoff run`
+on the reference. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the list of open rows in signoff/pending, which `make check` prints first.
 
 Other targets: `make gmid` builds the gm/ID tables and the pnp's VBE over temperature into
 build/gmid/ from ngspice sweeps, `make logic` compiles the sequencer for d_cosim, `make reenable`
-runs start-up with the supply already up, and `make crossings` runs the corner crossings outside
-sign-off. Their results are in doc/results.rst.
+runs start-up with the supply already up, `make crossings` runs every bench at the corner
+crossings, and `make cases` runs the recorded cases (the pnp flicker exponent, the vref_y filter's
+body noise, the start-up probe and the supply paths at fast_hot_low), all outside sign-off. Their
+results are in doc/results.rst.
 
 ## Files
 
@@ -142,6 +159,6 @@ sign-off. Their results are in doc/results.rst.
 | benches/ | ngspice decks of the sign-off benches and their shared harness; benches/outside/ holds the runs outside sign-off |
 | layout/ | the multiplier's layout script (capmult.py) and its plotter (plot.py) |
 | scripts/ | gm/ID sweeps (gmid.py) and the figures computed from the benches' tables (measure.py) |
-| signoff/ | the sign-off configurations of the reference and of the drawn multiplier, the locked limits and the open rows |
+| signoff/ | the sign-off configurations of the reference, of the drawn multiplier and of the device margins, the locked limits and the open rows |
 | tests/ | tests of the measurement code and of the layout's common centroids, and the planted faults in tests/faults/ |
-| doc/ | results, design review, design failures and recorded attempts |
+| doc/ | results, layout, design review, design failures and recorded attempts |
