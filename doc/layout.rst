@@ -103,15 +103,13 @@ signoff/capmult.toml is a configuration of kind analog with the corners tt, slow
 and one row on capmult alone. Its bench feeds ib and vref_y from the project's biasgen, with en and
 the start-up kick through the harness's pin drivers and byp held low through the kit buffer. A
 1.2 V bench level reaches vout through rfilter, whose bypass stays open, and vout carries the 2 pF
-buffer gate. iout and base are tied to vout and xf to x, as in the reference. An ammeter in series
-with vout gives the admittance, and C_eq is its imaginary part over omega at 1 kHz, with the 0.95 nF
-of C_hf included. The row's window of 2.2 to 3.8 nF is the 2 nF of the multiplier and C_hf, with
-about 25% either side. The
-harness holds the sequencer's d_cosim model, so the logic must be compiled first (``make logic``,
-which ``make signoff`` runs).
+buffer gate. iout and base reach vout through ammeters and xf is tied to x, as in the reference.
+C_eq is the imaginary part over omega, at 1 kHz, of the admittance of the base capacitor and OTA4
+out+, so that C_hf and the load are left out, as in the filter bench of the reference. The window
+is 1.6 to 2.8 nF. The harness holds the sequencer's d_cosim model, so the logic must be compiled
+first (``make logic``, which ``make signoff`` runs).
 
-From one ``signoff run signoff/capmult.toml`` on commit 00b7b96 with the fault of the next paragraph
-in place (SIGNOFF PASS, 62 s on this machine):
+From one ``signoff run signoff/capmult.toml`` on commit 8ed9399 (SIGNOFF PASS, 71 s on 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -124,26 +122,25 @@ in place (SIGNOFF PASS, 62 s on this machine):
      - 0 s
    * - drc
      - no violation in the kit's KLayout deck or in Magic's full rules
-     - 41 s
+     - 42 s
    * - lvs
-     - pass, 308 devices and 9 ports
-     - 20 s
+     - pass
+     - 19 s
    * - pex
-     - pass, 12.9 pF of wiring capacitance
-     - 20 s
-   * - spec, C_eq at 1 kHz (2.2 to 3.8 nF)
-     - 3.043 nF at tt, 3.275 nF at slow_cold, 2.823 nF at fast_hot (extracted layout)
-     - 24 s
+     - pass
+     - 18 s
+   * - spec, C_eq at 1 kHz (1.6 to 2.8 nF)
+     - 2.117 nF at tt, 2.344 nF at slow_cold, 1.905 nF at fast_hot (extracted layout)
+     - 29 s
    * - faults
-     - caught by lvs
-     - 21 s
+     - both caught by lvs
+     - 28 s
 
-The area is 292,975 um2 (352 by 833 um). On the schematic the same bench gives 2.935 nF at tt,
-3.161 nF at slow_cold and 2.717 nF at fast_hot (``signoff sim --schematic`` on commit 9b4e0c8, whose
-layout, bench and configuration are those of the run above), so the extracted wiring adds about 4%.
+The area is 292,975 um2 (352 by 833 um), against about 1 mm2 of cap_mim_m3_1 for a plain 2 nF.
 
-The planted fault puts the B halves of the degenerated OTA input pairs on the wrong input, a copy
-slip in the interleaved pairs, and LVS reports the unmatched z and vcm nets.
+Two faults are planted. The layout fault puts the B halves of the degenerated OTA input pairs on the
+wrong input, a copy slip in the interleaved pairs, and LVS reports the unmatched z and vcm nets. The
+schematic fault swaps OTA4's inputs, and LVS finds the schematic and the layout apart.
 
 Density and antenna rules were not run, and no mismatch sample was simulated.
 
@@ -152,54 +149,8 @@ Inside the reference
 
 signoff/dolquietref.toml gives capmult its layout, so the reference's benches simulate the netlist
 that Magic extracts from build/layout/capmult.gds, while the other blocks stay schematic. capmult
-stays a leaf in library.cells. The figures below come from ``signoff sim signoff/dolquietref.toml
-BENCH --corner CORNER --samples 0`` on commit 00b7b96, one run for each bench and corner, each of
-about 25 s. The schematic column is the same run with ``--schematic``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (bench)
-     - Extracted, tt
-     - Extracted, fast_hot
-     - Schematic, tt
-   * - vn_int_uv, 10 Hz to 100 kHz (noise)
-     - 48.2
-     - 56.7
-     - 48.4
-   * - vn_10k_nv (noise)
-     - 70.5
-     - 86.1
-     - 71.0
-   * - ceq_1k_nf / ceq_100k_nf (filter)
-     - 2.115 / -0.308
-     - 1.903 / -0.219
-     - 2.010 / -0.257
-   * - ceq_ratio (filter)
-     - -0.145
-     - -0.115
-     - -0.128
-   * - peaking_db (filter)
-     - 0
-     - 0
-     - 0
-   * - pm_mult_deg (loop_mult)
-     - 92.2 at 51.9 kHz
-     - 101.5 at 55.5 kHz
-     - 95.9 at 57.4 kHz
-   * - pm_deg (loop_ccii)
-     - 81.0 at 339 kHz
-     - 60.2 at 544 kHz
-     - 71.2 at 428 kHz
-   * - vout_v (dc)
-     - no value
-     - no value
-     - 1.2033
-
-The dc bench gives no value on the extracted multiplier. It reads the currents and saturation margins
-of named devices inside capmult, and the extracted netlist renames every device, so ngspice stops at
-the first probe (``no such device or model name m.xdut.xref.xmult.xccii.xsrcx2...``). ceq_ratio is
-missed with or without the layout. circuits/dolquietref.spice still holds its estimated wire loads on
-the nets that reach the multiplier (cw_vout, cw_iout, cw_ib and cw_vref), so these runs count part
-of that wiring twice. The slow_cold corner, mismatch samples and the other benches of the reference
-were not run on the extracted multiplier, and neither was a whole sign-off of the reference.
+stays a leaf in library.cells. The estimated wire loads of circuits/dolquietref.spice stay, because
+they stand for the top-level wiring between the blocks, which is not drawn. The branch currents and
+saturation margins of the multiplier are read from named devices, which the extraction renames, so
+they come from a configuration of their own on the schematic (signoff/margins.toml). The figures of
+every row on the extracted multiplier are in the results.
