@@ -10,7 +10,7 @@ include logic/logic.mk
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
-reference: logic
+reference: logic layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 	signoff sim $(CONFIG) filter --corner tt --samples 0
 	signoff sim $(CONFIG) noise --corner tt --samples 0
