@@ -154,14 +154,19 @@ def peaking_db(frequency, response):
     return max(20 * math.log10(magnitude.max() / magnitude[0]), 0.0)
 
 
-def rise_db(frequency, response, low, high):
-    """Largest rise of |H| in dB going up in frequency between low and high (0 if it never rises)."""
-    frequency = np.asarray(frequency, dtype=float)
+def band(frequency, low, high):
+    """Points of a rising sweep from low to high, which must lie inside it."""
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must rise")
     if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
         raise MeasureError(f"{low} to {high} Hz is not inside the sweep")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    return (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+
+
+def rise_db(frequency, response, low, high):
+    """Largest rise of |H| in dB going up in frequency between low and high (0 if it never rises)."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = band(frequency, low, high)
     magnitude = np.abs(np.asarray(response))[inside]
     if len(magnitude) < 2 or np.any(magnitude <= 0):
         raise MeasureError("the response is zero or has fewer than two points in the band")
@@ -183,14 +188,10 @@ def integrate_density(frequency, density, low, high):
     """Root of the integral of a noise density squared from low to high, trapezoidal on the grid."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequencies must rise")
-    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
-        raise MeasureError(f"{low} to {high} Hz is not inside the sweep")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    inside = band(frequency, low, high)
     power = density[inside] ** 2
-    band = frequency[inside]
-    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(band))))
+    points = frequency[inside]
+    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(points))))
 
 
 def emit(name, value):
