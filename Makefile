@@ -1,11 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png
+.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet
 
 all: gmid logic
 
 include logic/logic.mk
+include flow/flow.mk
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -37,6 +38,10 @@ layout:
 layout-png: layout
 	$(PYTHON) layout/plot.py build/layout/capmult.gds doc/capmult_layout.png
 
+# the datasheet's table and curves, from the last sign-off run in build/signoff/dolquietref
+datasheet: layout
+	$(PYTHON) doc/datasheet.py
+
 # runs outside sign-off, recorded with the results
 OUTSIDE := benches/outside/crossings.toml
 
@@ -54,7 +59,7 @@ crossings: logic
 	  done; \
 	done
 
-# recorded cases outside sign-off: flicker exponent, vref_y body noise, start-up probe, supply paths
+# recorded cases outside sign-off: flicker exponent, vref_y body noise, start-up probe, supply paths, slow supply ramp
 CASES := benches/outside/cases.toml
 
 cases: logic
@@ -64,3 +69,6 @@ cases: logic
 	  signoff sim $(CASES) startup_probe --corner $$corner --samples 0 --at tlow=20u --out build/cases/startup_probe_$$corner; \
 	done
 	signoff sim $(CASES) psr_paths --corner fast_hot_low --samples 0 --out build/cases/psr_paths
+	for corner in tt slow_cold fast_hot fast_hot_low; do \
+	  signoff sim $(CASES) startup_slow_ramp --corner $$corner --samples 0 --out build/cases/startup_slow_ramp_$$corner; \
+	done

@@ -24,17 +24,17 @@ xt1 vss trim1 vss pin_drive
 xt0 vss trim0 vss pin_drive
 .ends ref_pins
 
-.subckt seq_drive vdd vss en_pin byp
-* 100 khz bench clock, stopped by the buffered byp level
-* a tanh of a sine gives edges of about 30 ns with no breakpoints, so once byp has
-* fallen the clock is gone and the rest of the run takes long steps
-bclk clk_src vss v = v(byp, vss) * 0.5 * (1 + tanh(117 * sin(2 * pi * 100k * (time - 2.5u))))
+.subckt seq_drive vdd vss en_pin pgood byp cycles=1e6
+* 100 khz bench clock from time 0 for a fixed count of cycles, 30 ns edges
+* after its last pulse the source makes no more breakpoints, so the rest of the run takes long
+* steps. with no count given the clock runs to the end of the run.
+vclk clk_src vss pulse(0 {vdd} 2.485u 30n 30n 4.97u 10u {cycles})
 rclk clk_src clk_pin 1k
 cclk clk_pin vss 2p
 
-* sequencer rtl, inputs in declaration order (clk, en)
-abridge_in [clk_pin en_pin] [clk_d en_d] seq_in
-aseq [clk_d en_d] [byp_d] seq_rtl
+* sequencer rtl, inputs in declaration order (clk, en, pgood)
+abridge_in [clk_pin en_pin pgood] [clk_d en_d pgood_d] seq_in
+aseq [clk_d en_d pgood_d] [byp_d] seq_rtl
 abridge_out [byp_d] [byp_dac] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model seq_rtl d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/logic/dolquietref_seq.vvp"]

@@ -8,7 +8,7 @@ xpins vdd 0 en trim0 trim1 trim2 ref_pins
 vbyp byp_level 0 0
 vhigh high 0 {vdd}
 xbyp byp_level byp vddd 0 byp_drive
-xdut vdd 0 en byp trim0 trim1 trim2 vout amp top vout vout x x vout dolquietref_split
+xdut vdd 0 en byp trim0 trim1 trim2 vout amp top vout vout x x vout pgood dolquietref_split
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po

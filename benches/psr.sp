@@ -7,7 +7,7 @@ vddd vddd 0 {vdd}
 xpins vdd 0 en trim0 trim1 trim2 ref_pins
 vbyp byp_level 0 0
 xbyp byp_level byp vddd 0 byp_drive
-xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
+xdut vdd 0 en byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po
@@ -23,5 +23,9 @@ let psr_10k_db = -vout_10k_db
 echo "psr_10k_db = $&psr_10k_db"
 let psr_vbg_10k_db = -vbg_10k_db
 echo "psr_vbg_10k_db = $&psr_vbg_10k_db"
+set wr_singlescale
+set wr_vecnames
+let rejection_db = -vdb(vout)
+wrdata psr.txt rejection_db
 .endc
 .end

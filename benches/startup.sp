@@ -2,6 +2,7 @@ dolquietref start-up with the sequencer acting
 .include $ROOT/benches/harness.spice
 .include $ROOT/circuits/dolquietref.spice
 .options reltol=1e-5
+.csparam logic_level = {vdd/2}
 
 * supply ramp, enable after it
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,14 +13,15 @@ rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xseq vdd 0 en_pin byp seq_drive
-xdut vdd 0 en_pin byp trim0 trim1 trim2 vout dolquietref
+* clock to 1.5 ms, about 30 cycles past the latest expected fall of byp
+xseq vdd 0 en_pin pgood byp seq_drive cycles=150
+xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en_pin) v(vout) v(xdut.xref.vbg) v(byp) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(en_pin) v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 100n 3.5m 0 2u
 let en = v(en_pin)
 let vout = v(vout)
@@ -31,5 +33,21 @@ meas tran t_byp when v(byp)=0.8 fall=1
 let byp_fall_ms = (t_byp - t_en)*1e3
 echo "byp_fall_ms = $&byp_fall_ms"
 meas tran vout_end_v find v(vout) at=3.5m
+
+* pgood and byp at the threshold of the sequencer's input bridge
+meas tran t_pgood when v(pgood)=$&logic_level rise=last
+meas tran t_open when v(byp)=$&logic_level fall=1 td=$&t_pgood
+let byp_cycles = (t_open - t_pgood)/10u
+echo "byp_cycles = $&byp_cycles"
+let pgood_ms = (t_pgood - t_en)*1e3
+echo "pgood_ms = $&pgood_ms"
+meas tran pgood_top_v find v(xdut.top) at=$&t_pgood
+let high = v(pgood) gt logic_level
+let points = length(high)
+let steps = high[1,points-1] - high[0,points-2]
+let pgood_rises = floor(mean(steps gt 0)*(points - 1) + 0.5)
+let pgood_falls = floor(mean(steps lt 0)*(points - 1) + 0.5)
+echo "pgood_rises = $&pgood_rises"
+echo "pgood_falls = $&pgood_falls"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bgr_startup vdd vss en top bias drive kick
+.subckt bgr_startup vdd vss en top bias drive kick pgood
 
 * detector, armed while en is low, 0.15 ua hold current
 xarm kick en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -13,4 +13,42 @@ xgate release en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * power down, second stage held on so that top sits at 0 V
 xoff drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-good
+* kick alone falls once top passes about 0.6 v, while the op-amp is still railed charging vout,
+* and stays low through a supply dip. drive sits at the second stage's working level only while
+* the loop regulates and near vss while the op-amp rails, so pgood needs both.
+xrelp released kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreln released kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slack, pulled low once released with drive at its working level
+* 10 to 28 na, about a fifteenth of the bias branch
+xslack slack bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xshold slack released vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsgate slack released sensed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* at the working level of drive the sense device sinks 22 to 24 times the pull-up at every
+* corner, so it trips 100 mv (-40 c) to 165 mv (125 c) below that level and about 0.2 v above
+* the railed one. its 85 ff of gate is under 3% of the second stage's.
+xdrivesense sensed drive vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* dwell, rising in 7 to 30 us once slack is low and falling at once
+* right after en the loop regulates for 1 to 2 us before vout loads it, and it can again while
+* the supply returns from a dip, so pgood waits for drive to hold its level.
+xdwsrc dwsrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwp dwell slack dwsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwn dwell slack vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwcap dwell vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* schmitt inverter on dwell
+* minimum devices, because dwell charges from 10 to 28 na. thresholds near 0.6 and 0.3 of vdd.
+xsp1 sp dwell vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp2 waiting dwell sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn2 waiting dwell sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsn1 sn dwell vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfp vss waiting sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsfn vdd waiting sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output inverter, drives the wire to the sequencer
+xop pgood waiting vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon pgood waiting vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

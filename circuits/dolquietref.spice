@@ -1,16 +1,16 @@
-.subckt dolquietref vdd vss en byp trim0 trim1 trim2 vout
-xref vdd vss en byp trim0 trim1 trim2 vout top top vout vout x x vout dolquietref_split
+.subckt dolquietref vdd vss en byp trim0 trim1 trim2 vout pgood
+xref vdd vss en byp trim0 trim1 trim2 vout top top vout vout x x vout pgood dolquietref_split
 .ends dolquietref
 
 * loop and filter nets brought out in pairs, so that benches can break the core loop
 * (amp, top), the filter branch (rout, vout), the multiplier loop (iout, vout) and the
 * conveyor loop (x, xf), or sense the base capacitor current (base, vout), without
 * touching the operating point
-.subckt dolquietref_split vdd vss en byp trim0 trim1 trim2 vout amp top rout iout x xf base
+.subckt dolquietref_split vdd vss en byp trim0 trim1 trim2 vout amp top rout iout x xf base pgood
 
 * bias and start-up
 xbias vdd vss en ib_mult vref_y bias kick byp biasgen
-xstart vdd vss en top bias drive kick bgr_startup
+xstart vdd vss en top bias drive kick pgood bgr_startup
 
 * bandgap core
 xamp vdd vss bias inp inn amp drive bgr_opamp
@@ -33,4 +33,5 @@ cw_ib ib_mult vss 30f
 cw_vref vref_y vss 40f
 cw_bias bias vss 20f
 cw_byp byp vss 10f
+cw_pgood pgood vss 10f
 .ends dolquietref_split

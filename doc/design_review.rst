@@ -184,14 +184,22 @@ sequences that the first cut had not made. The cases below were found that way.
      - The sequencer has no defined state at power-up unless en is low at a clock edge, so with
        en tied to the supply the bypass may never open, or open at once.
      - serious
-     - A power-good from the core and a reset of the sequencer. Not built yet.
-     - not built yet, listed in signoff/pending
+     - The sequencer runs only while en and pgood are both high, so every power-up starts it
+       from reset, and pgood comes from the core (DR27). With en tied to the supply, and with en
+       high 20 us before the supply, byp fell 101.1 to 101.9 clock cycles after pgood rose, and
+       vout was within 1 mV of its final value 0.54 to 1.16 ms after the start of the ramp.
+     - startup_en_supply and startup_en_early at the four locked corners, schematic
    * - DR23
      - The start-up bench gates its clock with byp, so a run in which byp never falls still
        meets the settling row.
      - serious
-     - A free-running bench clock and a row on the moment byp falls. Not built yet.
-     - not built yet, listed in signoff/pending
+     - The bench clock runs from time 0 through 1 kohm and 2 pF with 30 ns edges, for a fixed
+       count of cycles that ends 25 to 35 cycles after the latest expected fall of byp. Each
+       start-up bench prints byp_cycles, the clock cycles from the last rise of pgood to the
+       next fall of byp at the sequencer's input threshold, and a run in which byp does not fall
+       fails its measure. byp falls on the 102nd rising clock edge after the reset is released,
+       so byp_cycles lies between 101 and 102. The runs gave 101.1 to 101.9.
+     - byp_cycles of startup and its four variants at the four locked corners, schematic
    * - DR24
      - The chain's pole is Gm1 against about 2 to 2.7 pF of gates at Z, so it cannot reach 150 kHz
        as built.
@@ -215,18 +223,114 @@ sequences that the first cut had not made. The cases below were found that way.
    * - DR27
      - A power-good from the bias generator comes up far below the core's minimum supply.
      - moderate
-     - Power-good from the core with hysteresis. Not built yet.
-     - not built yet, listed in signoff/pending
+     - pgood needs the start-up detector released and the gate of the op-amp's second stage at
+       its working level for 7 to 30 us, through a Schmitt trigger. A Schmitt trigger on the
+       detector alone rose about 1 us after en with the op-amp still railed, and stayed high in
+       a supply dip, as the failure note on power-good from the start-up detector alone
+       records. pgood now rises once, 54 to 159 us after en, with top within 1.2 mV of its
+       final value. On a 2.5 ms supply ramp with en tied to the supply, pgood rose for good at
+       1.30 to 1.37 V of supply, and byp fell 101.2 to 101.7 cycles later. At slow_cold the core
+       first held top near 1.2 V for about 30 us at 1.27 V and then lost it, so pgood rose and
+       fell once before. There the bypass opened 0.62 ms after the supply was up, vout dipped
+       by 32 mV, and it settled 4.63 ms after the start of the ramp.
+     - startup, startup_en_supply and startup_slow_ramp at the four locked corners, schematic
    * - DR28
      - With a clock that runs only during start-up, a power-good reset after byp has fallen
        closes the bypass for good.
      - moderate
-     - clk must run whenever en is high, stated in the pin table and the datasheet. Not built
-       yet.
-     - not built yet, listed in signoff/pending
+     - pgood falls whenever the op-amp rails, so a supply dip resets the sequencer and closes
+       the bypass, and a new hold of 100 cycles opens it once the core regulates again. This
+       needs clk to run whenever en is high, as the datasheet's pin table states. With the
+       supply at 1.0 V for 50 us after byp had fallen, pgood fell once and rose once, byp fell
+       101.1 to 101.8 cycles after, and vout was within 1 mV of its final value 0.13 to
+       0.16 ms after the supply returned.
+     - startup_dip at the four locked corners, schematic
    * - DR29
      - The first named cause of DR15, the Z source cascode, is too weak to explain 36 dB.
      - moderate
      - The path was found by block supplies and by the branch currents into Z, X and v4 before
        anything was mended (DR15).
      - psr_paths outside sign-off
+
+Review of the later revisions
+-----------------------------
+
+The revisions made after the review of the first cut were reviewed in the same way: the multiplier
+as built (0.95 nF of C_hf, a chain pole near 45 kHz, MIM bypass of the conveyor sinks, bias units
+of 200 nA, the base capacitor port, the multiplier's output parted from vout while the bypass is
+closed), power-good and the gated sequencer, and the noise and error model. The review read the
+requirements, the plan and the netlists, and ran simulations of its own on the schematic (one on
+the extracted multiplier). Two snapshots were read, the power-good first taken from the start-up
+detector alone and the one built now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR30
+     - A power-good taken from the start-up detector alone rises before the core regulates and
+       does not fall in a brown-out. On a 5 ms supply ramp at slow_cold with en tied to the
+       supply it rose at 0.82 V of supply, and byp fell at 1.15 V with vbg 121 mV low. In a
+       50 µs dip to 1.0 V top stayed at 0.98 V or more, so the detector stayed released and the
+       sequencer was not reset.
+     - serious
+     - pgood also needs the op-amp's second-stage gate at its working level, held for 7 to
+       30 µs (the failure note on power-good from the start-up detector alone). On the same ramp
+       byp then fell at 1.62 V of supply with vbg within 0.7 mV, and in the dip pgood fell and
+       the bypass closed.
+     - startup_en_supply, startup_dip at the four locked corners
+   * - DR31
+     - On a 5 ms ramp at slow_cold the built power-good first rose at 1.235 V of supply with top
+       53 mV low. The core then lost regulation at about 1.26 V, pgood fell and rose again at
+       1.34 V. The hold came out right only because the collapse reset it. The 2.5 ms ramp at
+       slow_cold shows the same single extra rise and fall.
+     - minor
+     - Not changed. The specification's ramp is 10 µs, on which pgood rises once at every locked
+       corner. A supply condition with hysteresis (a divided vdd against vbg, tripping near
+       1.5 V) would remove the early rise. The case stays open in signoff/pending.
+     - startup_slow_ramp outside sign-off (make cases)
+   * - DR32
+     - The bypass can open while X is still far from vref_y, and vout then dips. On a slow ramp
+       X follows vout and recovers at 0.45 to 0.5 V/ms only once the supply is above about
+       1.5 V. On the 5 ms ramp X was at 1.033 V against 0.682 V when byp fell, vout dropped
+       34 mV and was within 1 mV 1.7 ms later. With the 10 µs ramp at slow_cold on the extracted
+       multiplier X is back only 30 µs before byp falls, and vout dips 24 mV after it.
+     - moderate
+     - Not changed in this revision. Holding X at vref_y with a switch while byp is high, as the
+       vref_y filter is shorted, would restart the multiplier at rest. X lies inside the drawn
+       multiplier, so the switch changes the layout. The startup row is met with 2.1 ms against
+       3 ms at slow_cold. The case stays open in signoff/pending.
+     - startup at slow_cold, startup_slow_ramp outside sign-off
+   * - DR33
+     - The model's shift and spread multiplied the multiplier's current by R alone. The DC
+       resistance at vout also holds the source resistance of vbg's divider tap, 90.8 kΩ in all
+       at tt, 97.6 kΩ at slow_cold and 84.8 kΩ at fast_hot. The model's shift was 12 to 14%
+       below the shift row, and the multiplier's share of the spread low by the same factor. The
+       mean shift of the multiplier was left out of the spread.
+     - moderate
+     - The model takes R plus the core's source impedance at 0.1 Hz from its block runs, and
+       adds the mean shift in one sense. shift_mult_mv then agrees with the shift bench to 1%.
+     - model at the four locked corners, tests of the model's arithmetic
+   * - DR34
+     - The model's agreement with the transistors could not fail. vout/vbg, Z_out and the core's
+       spectra came from the same run of the whole reference as the total that they were
+       compared with.
+     - moderate
+     - The core is now a Thevenin source from a run of the core alone (its noise and impedance at
+       vbg), the multiplier a Norton source from a run of the multiplier alone (its noise current
+       and admittance at vout, C_hf and the load included), and R a DC run of the filter block.
+       The run of the whole reference only gives the total that the model is compared with. A
+       test removes the multiplier's admittance and must see more than 1.5 dB.
+     - model_noise at the four locked corners, tests of the model's arithmetic
+
+The review found no fault in the sequencer's RTL and benches (read, not simulated), in pulses on
+pgood at power-up (pgood started low in every ramp), in an in-range supply step from 1.62 to
+1.98 V and back (pgood stayed high, vout moved under 1 mV), in the charge and leakage of the
+parting PMOS, in the series resistance of C_hf, or in the margins of the conveyor's sinks and the
+200 nA bias units. The start-up bench with its clock run to the end of the run did not finish
+within its limit at slow_cold, which the fixed count of clock cycles now prevents.

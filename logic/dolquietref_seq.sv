@@ -5,24 +5,30 @@ module dolquietref_seq #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic pgood,
     output logic byp
 );
 
   localparam int WIDTH = $clog2(HOLD_CYCLES + 1);
 
+  logic run;
   logic [1:0] enable_sync;
   logic [WIDTH-1:0] count;
   logic hold;
 
-  // en synchroniser
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
+  // the sequencer is held in reset until the core regulates, so that en tied to the
+  // supply, or high before it, still starts every power-up from a known state
+  assign run = en & pgood;
+
+  // run synchroniser
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) enable_sync <= 2'b00;
     else enable_sync <= {enable_sync[0], 1'b1};
   end
 
   // hold counter
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       count <= '0;
       hold  <= 1'b1;
     end else if (enable_sync[1] && hold) begin
@@ -31,8 +37,8 @@ module dolquietref_seq #(
     end
   end
 
-  // en also closes the bypass directly, because a simulator that starts with en
-  // already low sees no negedge and would leave the registers unknown until a clock edge.
-  assign byp = !en || hold;
+  // run also closes the bypass directly, because a simulator that starts with run
+  // already low sees no negedge and would leave the registers unknown until a clock edge
+  assign byp = !run || hold;
 
 endmodule

@@ -11,7 +11,7 @@ LOGIC_VVP := $(LOGIC_BUILD)/$(LOGIC_TOP).vvp
 LOGIC_IVERILOG ?= iverilog
 LOGIC_IVERILOG_FLAGS ?= -g2012 -Wall
 
-.PHONY: logic logic-clean
+.PHONY: logic logic-bench logic-clean
 
 logic: $(LOGIC_VVP)
 
@@ -23,6 +23,9 @@ $(LOGIC_VVP): $(LOGIC_SOURCES) | $(LOGIC_BUILD)
 
 $(LOGIC_BUILD):
 	mkdir -p $@
+
+logic-bench:
+	bash $(LOGIC_ROOT)/logic/run_bench.sh $(LOGIC_SOURCES)
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

@@ -238,11 +238,16 @@ def command_filter(args):
 def command_startup(args):
     table = read_table(args.table)
     time = column(table, "time")
-    enable = rise_time(time, column(table, args.enable), args.enable_level, args.edge)
-    emit("settle_ms", settle_time(time, column(table, args.output), 1e-3, enable) * 1e3)
-    emit("core_ms", settle_time(time, column(table, args.core), 0.01 * abs(column(table, args.core)[-1]), enable) * 1e3)
+    if args.start is None:
+        start = rise_time(time, column(table, args.enable), args.enable_level, args.edge)
+    elif time[0] <= args.start <= time[-1]:
+        start = args.start
+    else:
+        raise MeasureError(f"the start {args.start:.4g} s is outside the run")
+    emit("settle_ms", settle_time(time, column(table, args.output), 1e-3, start) * 1e3)
+    emit("core_ms", settle_time(time, column(table, args.core), 0.01 * abs(column(table, args.core)[-1]), start) * 1e3)
     bias = column(table, args.bias)
-    emit("bias_ms", settle_time(time, bias, 0.05 * abs(bias[-1]), enable) * 1e3)
+    emit("bias_ms", settle_time(time, bias, 0.05 * abs(bias[-1]), start) * 1e3)
 
 
 def command_noise(args):
@@ -283,6 +288,7 @@ def main(argv=None):
     startup.add_argument("--enable", default="en")
     startup.add_argument("--enable-level", type=float, default=0.8)
     startup.add_argument("--edge", type=int, default=1, help="which rise of enable to time from")
+    startup.add_argument("--start", type=float, help="time from this moment in seconds, not from enable")
     startup.add_argument("--output", default="vout")
     startup.add_argument("--core", default="vbg")
     startup.add_argument("--bias", default="i_bias")

@@ -304,3 +304,49 @@ def test_filter_command_takes_the_multiplier_alone(tmp_path):
     write_filter_table(tmp_path / "short.txt", frequency, columns)
     code, figures = run_filter(tmp_path / "short.txt")
     assert code != 0 and "ceq_1k_nf" not in figures
+
+
+def write_time_table(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for k, t in enumerate(time):
+            handle.write(f" {t:.9e} " + " ".join(f"{columns[name][k]:.9e}" for name in columns) + "\n")
+
+
+def run_startup(path, *options):
+    result = subprocess.run([sys.executable, str(SCRIPT), "startup", str(path), *options],
+                            capture_output=True, text=True)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in result.stdout.splitlines())}
+    return result.returncode, figures
+
+
+def test_startup_command_times_from_enable_or_from_a_given_moment(tmp_path):
+    # en at 0.1 ms, then a disturbance at 2 ms that the output and core recover from
+    time = np.linspace(0, 5e-3, 20001)
+    tau = 200e-6
+    step = np.exp(-(time - 2e-3).clip(0) / tau) * (time >= 2e-3)
+    columns = {"en": np.where(time >= 0.1e-3, 1.8, 0.0), "vout": 1.2 - 0.3 * step,
+               "vbg": 1.2 - 0.6 * step, "i_bias": np.full_like(time, 250e-9)}
+    path = tmp_path / "startup.txt"
+    write_time_table(path, time, columns)
+    settle = tau * math.log(0.3 / 1e-3)
+    core = tau * math.log(0.6 / 0.012)
+
+    code, figures = run_startup(path, "--start", "2e-3")
+    assert code == 0
+    assert figures["settle_ms"] == pytest.approx(settle * 1e3, rel=1e-3)
+    assert figures["core_ms"] == pytest.approx(core * 1e3, rel=1e-3)
+    assert figures["bias_ms"] == 0.0
+
+    code, figures = run_startup(path)
+    assert code == 0
+    assert figures["settle_ms"] == pytest.approx((settle + 1.9e-3) * 1e3, rel=1e-3)
+
+    # a start after the end, and a table without the core column
+    code, figures = run_startup(path, "--start", "6e-3")
+    assert code != 0 and "settle_ms" not in figures
+    del columns["vbg"]
+    write_time_table(path, time, columns)
+    code, figures = run_startup(path, "--start", "2e-3")
+    assert code != 0 and "core_ms" not in figures

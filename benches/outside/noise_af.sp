@@ -8,7 +8,7 @@ vddd vddd 0 {vdd}
 xpins vdd 0 en trim0 trim1 trim2 ref_pins
 vbyp byp_level 0 0
 xbyp byp_level byp vddd 0 byp_drive
-xdut vdd 0 en byp trim0 trim1 trim2 vout dolquietref
+xdut vdd 0 en byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
 * start the solver near the working point, away from false solutions of res_xhigh_po

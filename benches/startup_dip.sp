@@ -1,0 +1,53 @@
+dolquietref supply dip to 1.0 V after the bypass has opened
+.include $ROOT/benches/harness.spice
+.include $ROOT/circuits/dolquietref.spice
+.options reltol=1e-5
+.csparam logic_level = {vdd/2}
+
+* supply ramp, dip at 1.4 ms to 1.0 V for 50 us with 10 us edges, back at 1.47 ms
+vdd vdd 0 pwl(0 0 10u {vdd} 1.4m {vdd} 1.41m 1.0 1.46m 1.0 1.47m {vdd})
+ven en_src 0 pwl(0 0 20u 0 20.03u {vdd})
+ren en_src en_pin 1k
+cen en_pin 0 2p
+rtrim2 vdd trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* clock to 2.8 ms, about 25 cycles past the latest expected second fall of byp
+xseq vdd 0 en_pin pgood byp seq_drive cycles=280
+xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
+xload vout 0 gate_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+tran 100n 4.97m 0 2u
+let vout = v(vout)
+let vbg = v(xdut.xref.vbg)
+let i_bias = @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt vout vbg i_bias
+
+* second fall of byp, times from the return of the supply
+meas tran t_byp when v(byp)=0.8 fall=2
+let byp_fall_ms = (t_byp - 1.47m)*1e3
+echo "byp_fall_ms = $&byp_fall_ms"
+meas tran vout_end_v find v(vout) at=4.97m
+
+* pgood and byp at the threshold of the sequencer's input bridge
+meas tran t_pgood when v(pgood)=$&logic_level rise=last
+meas tran t_open when v(byp)=$&logic_level fall=1 td=$&t_pgood
+let byp_cycles = (t_open - t_pgood)/10u
+echo "byp_cycles = $&byp_cycles"
+let pgood_ms = (t_pgood - 1.47m)*1e3
+echo "pgood_ms = $&pgood_ms"
+meas tran pgood_top_v find v(xdut.top) at=$&t_pgood
+let high = v(pgood) gt logic_level
+let points = length(high)
+let steps = high[1,points-1] - high[0,points-2]
+let pgood_rises = floor(mean(steps gt 0)*(points - 1) + 0.5)
+let pgood_falls = floor(mean(steps lt 0)*(points - 1) + 0.5)
+echo "pgood_rises = $&pgood_rises"
+echo "pgood_falls = $&pgood_falls"
+.endc
+.end
