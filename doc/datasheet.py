@@ -51,8 +51,11 @@ def read_values(folder):
     values = {}
     with open(path) as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split(",")[0].split()[0]
-            values.setdefault(record["row"], {})[corner] = float(record["value"])
+            try:
+                corner = record["where"].split(",")[0].split()[0]
+                values.setdefault(record["row"], {})[corner] = float(record["value"])
+            except (KeyError, IndexError, TypeError, ValueError, AttributeError):
+                raise DatasheetError(f"{path}: unparsed record {record}") from None
     return values
 
 
@@ -222,6 +225,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/dolquietref", help="sign-off folder")
     parser.add_argument("--config", default="signoff/dolquietref.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--label", help="how the table names the run, by default its date")
     args = parser.parse_args(argv)
     folder = ROOT / args.run
     out = ROOT / args.out
@@ -231,7 +235,7 @@ def main(argv=None):
         if not report.is_file():
             raise DatasheetError(f"{report}: missing, run make signoff first")
         stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
-        run = f"signoff/dolquietref.toml on {stamp:%Y-%m-%d %H:%M} UTC"
+        run = args.label or f"signoff/dolquietref.toml on {stamp:%Y-%m-%d %H:%M} UTC"
         rows = read_rows(ROOT / args.config)
         (out / "datasheet_table.rst").write_text(table(rows, read_values(folder), run))
         for plot in (plot_noise, plot_filter, plot_startup, plot_trim, plot_rejection):

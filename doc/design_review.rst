@@ -301,11 +301,14 @@ detector alone and the one built now.
        34 mV and was within 1 mV 1.7 ms later. With the 10 µs ramp at slow_cold on the extracted
        multiplier X is back only 30 µs before byp falls, and vout dips 24 mV after it.
      - moderate
-     - Not changed in this revision. Holding X at vref_y with a switch while byp is high, as the
-       vref_y filter is shorted, would restart the multiplier at rest. X lies inside the drawn
-       multiplier, so the switch changes the layout. The startup row is met with 2.1 ms against
-       3 ms at slow_cold. The case stays open in signoff/pending.
-     - startup at slow_cold, startup_slow_ramp outside sign-off
+     - Not changed in this revision. With the hold counted from pgood the bypass opens about
+       0.16 ms later at slow_cold, X is back by then, and after byp falls vout stays within 0.9 mV
+       of its final value at every locked corner (startup settles in 1.15 ms at slow_cold). On a
+       2.5 ms ramp at slow_cold vout still dips 32 mV after the bypass opens. Holding X at vref_y
+       with a switch while byp is high, as the vref_y filter is shorted, would restart the
+       multiplier at rest, but X lies inside the drawn multiplier, so the switch changes the
+       layout. The slow-ramp case stays open in signoff/pending.
+     - startup at the four locked corners, startup_slow_ramp outside sign-off
    * - DR33
      - The model's shift and spread multiplied the multiplier's current by R alone. The DC
        resistance at vout also holds the source resistance of vbg's divider tap, 90.8 kΩ in all

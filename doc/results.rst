@@ -7,13 +7,15 @@ the extracted layout (capmult, extracted by Magic with capacitance only, from th
 with junction areas and estimated wire loads. The sign-off labels these rows "schematic", because
 most blocks are schematics. Branch currents and device margins, and the runs outside sign-off,
 come from the schematic of every block, multiplier included, because the extraction renames the
-multiplier's devices. Runs are on the circuits of commit 8ed9399 unless another commit is named.
+multiplier's devices. The sign-off figures are on the circuits of commit 30a98ac, and the runs outside
+sign-off on the commit that each names.
 
 Sign-off corners
 ----------------
 
-From one ``signoff run signoff/dolquietref.toml``, which ended SIGNOFF OPEN in 262 s on 8 cores.
-Its open rows are the model, the logic bench, the flow and ceq_ratio. The operating-point benches
+From the ``signoff run signoff/dolquietref.toml`` of ``.ci/run`` on a clean clone of commit 30a98ac,
+which ended SIGNOFF OPEN after 1014 s of benches on 8 cores. Its one open row is ceq_ratio. The
+operating-point benches
 drive byp low through the kit buffer and printed the bypass level that they simulated (a few nV to
 1.4 µV at every corner, and vdd in the bypass runs of loop_core and shift).
 
@@ -61,7 +63,7 @@ drive byp low through the kit buffer and printed the bypass level that they simu
      - 58.8 dB
      - 49.8 dB
    * - psr_vbg_10k_db, at vbg (psr)
-     - 62.0 dB
+     - 62.1 dB
      - 46.0 dB
      - 63.5 dB
      - 62.7 dB
@@ -76,10 +78,10 @@ drive byp low through the kit buffer and printed the bypass level that they simu
      - 48.7 µA
      - 47.2 µA
    * - pm_filter_deg / pm_bypass_deg (loop_core)
-     - 58.9 / 66.3
-     - 64.8 / 71.7
-     - 50.9 / 59.1
-     - 51.8 / 60.2
+     - 59.0 / 66.4
+     - 64.8 / 71.8
+     - 51.0 / 59.2
+     - 51.9 / 60.3
    * - pm_deg, CCII loop (loop_ccii)
      - 80.9 at 340 kHz
      - 81.9 at 97 kHz
@@ -107,22 +109,29 @@ drive byp low through the kit buffer and printed the bypass level that they simu
      - −0.125
    * - settle_ms / core_ms / bias_ms (startup)
      - 0.767 / 0.111 / 0.0073
-     - 2.127 / 0.154 / 0.0052
-     - 0.535 / 0.083 / 0.0068
+     - 1.147 / 0.154 / 0.0053
+     - 0.534 / 0.083 / 0.0068
      - 0.604 / 0.085 / 0.0061
-   * - byp_fall_ms (startup)
-     - 1.013
-     - 1.013
-     - 1.013
-     - 1.013
+   * - pgood_ms / byp_fall_ms after en (startup)
+     - 0.098 / 1.113
+     - 0.159 / 1.173
+     - 0.054 / 1.073
+     - 0.056 / 1.073
+   * - byp_cycles, pgood rise to byp fall (startup)
+     - 101.49
+     - 101.34
+     - 101.83
+     - 101.68
    * - spread_mc, sigma/mean of 20 samples (dc)
-     - 0.00361
-     - 0.00357
-     - 0.00388
-     - 0.00391
+     - 0.00539
+     - 0.00517
+     - 0.00586
+     - 0.00585
 
 The supply current row holds at tt alone. spread_mc stays under 0.00667 at every corner, and the
-row vout holds in every sample. ``signoff run signoff/margins.toml`` (SIGNOFF PASS, schematic)
+row vout holds in every sample. The power-good added devices to bgr_startup, which changes the
+order of the mismatch draws, so the 20 samples are not those of the earlier runs (0.0036 to 0.0039
+there). ``signoff run signoff/margins.toml`` (SIGNOFF PASS, schematic)
 holds the smallest multiplier branch at 100 nA or more in each of 20 mismatch samples at
 slow_cold: the lowest is 114.5 nA and the highest 150.3 nA.
 
@@ -146,15 +155,225 @@ The multiplier's own C_eq falls above its chain pole near 45 kHz and is negative
 ceq_ratio is missed at every corner (the attempts on the chain bandwidth). The response from vbg to
 vout still falls without a rise of more than 0.24 dB.
 
+Start-up variants and the sequencer
+-----------------------------------
+
+The same sign-off run holds three variants of start-up at every locked corner, with the sequencer
+acting through d_cosim and a free-running 100 kHz bench clock that stops a fixed count of cycles
+after the latest expected fall of byp. settle_ms is timed from the start of the supply ramp for the
+two en variants and from the return of the supply in the dip, to vout within 1 mV of its final
+value. byp_cycles is the time from the last rise of pgood to the next fall of byp, in clock cycles,
+both at the sequencer's input threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+   * - settle_ms, en tied to the supply (startup_en_supply)
+     - 0.776
+     - 1.155
+     - 0.542
+     - 0.611
+   * - settle_ms, en high 20 µs before the supply (startup_en_early)
+     - 0.776
+     - 1.155
+     - 0.542
+     - 0.611
+   * - settle_ms, 50 µs dip to 1.0 V after byp fell (startup_dip)
+     - 0.130
+     - 0.163
+     - 0.134
+     - 0.146
+   * - byp_cycles, en_supply / en_early / dip
+     - 101.64 / 101.67 / 101.82
+     - 101.41 / 101.37 / 101.13
+     - 101.08 / 101.13 / 101.53
+     - 101.86 / 101.86 / 101.47
+
+pgood rose once in every start-up and never fell, with top within 1.2 mV of its final value
+(1.2351 to 1.2410 V). In the dip it fell once and rose once. The byp_cycles rows hold the hold at
+101 to 102.1 cycles, because byp falls on the 102nd rising clock edge after the sequencer's reset
+is released.
+
+After byp falls, vout stays within 0.9 mV of its final value at every corner of the startup bench,
+which is the shift row's figure. While the bypass is still closed, vout steps by 1.6 mV at about
+0.77 ms at tt, and by less at the other corners, as the core's output settles. Its cause was not
+traced, and the step lies inside the bypass period that the startup row times.
+
+A 2.5 ms supply ramp with en tied to the supply (benches/outside/startup_slow_ramp.sp, ``make
+cases``, schematic, the circuits of commit 30a98ac) is outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pgood rises / falls
+     - Supply at the last pgood rise
+     - byp_cycles
+     - settle_ms from the ramp start
+   * - tt
+     - 1 / 0
+     - 1.307 V
+     - 101.72
+     - 2.80
+   * - slow_cold
+     - 2 / 1
+     - 1.367 V
+     - 101.37
+     - 4.63
+   * - fast_hot
+     - 1 / 0
+     - 1.298 V
+     - 101.31
+     - 2.32
+   * - fast_hot_low
+     - 1 / 0
+     - 1.296 V
+     - 101.20
+     - 2.74
+
+At slow_cold the core held top near 1.2 V for about 30 µs at 1.27 V of supply and then lost it, so
+pgood rose and fell once before it rose for good (the design review, DR31). After the bypass opened
+there, vout dipped 32 mV while X recovered, which gives the 4.63 ms (DR32). No row of the
+specification applies to slow ramps.
+
+Noise and error model
+---------------------
+
+From the model bench of the same sign-off run, which characterises its blocks at each corner
+(model/characterise.py). Figures marked model come from the equations in
+model/dolquietref_model.py, and the transistors' figure from .noise on the whole reference with the
+multiplier extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+   * - noise 10 Hz to 100 kHz, transistors / model without the body
+     - 48.21 / 48.28 µV
+     - 42.12 / 42.19 µV
+     - 56.64 / 56.70 µV
+     - 56.48 / 56.54 µV
+   * - noise_error_db
+     - 0.0014
+     - 0.0014
+     - 0.0027
+     - 0.0028
+   * - model budget, core and op-amp
+     - 20.1 µV
+     - 19.2 µV
+     - 21.6 µV
+     - 21.5 µV
+   * - model budget, bias generator
+     - 6.5 µV
+     - 6.6 µV
+     - 6.6 µV
+     - 6.8 µV
+   * - model budget, multiplier voltage noise at X
+     - 11.5 µV
+     - 9.4 µV
+     - 12.6 µV
+     - 12.3 µV
+   * - model budget, multiplier current noise
+     - 41.8 µV
+     - 35.7 µV
+     - 50.4 µV
+     - 50.3 µV
+   * - model budget, filter resistor
+     - 1.1 µV
+     - 0.9 µV
+     - 1.3 µV
+     - 1.3 µV
+   * - model budget, vref_y filter body (silent in ngspice)
+     - 2.6 µV
+     - 2.3 µV
+     - 2.9 µV
+     - 3.0 µV
+   * - noise_lf_uv, 0.1 to 10 Hz (model, stretch row)
+     - 33.1 µV
+     - 29.4 µV
+     - 38.2 µV
+     - 38.0 µV
+   * - spread_pct, 3 sigma plus the mean shift (model)
+     - 1.48%
+     - 1.39%
+     - 1.66%
+     - 1.66%
+   * - 3 sigma terms, op-amp / core ratios / multiplier
+     - 0.62 / 0.72 / 1.07%
+     - 0.62 / 0.58 / 1.05%
+     - 0.62 / 0.94 / 1.11%
+     - 0.62 / 0.94 / 1.11%
+   * - offset gain of the core
+     - 7.37
+     - 7.32
+     - 7.43
+     - 7.42
+   * - shift_mult_mv (model) / shift_mv (shift bench)
+     - 0.597 / 0.597
+     - 0.452 / 0.452
+     - 0.852 / 0.845
+     - 0.887 / 0.881
+   * - DC resistance at vout, R plus the core's source
+     - 90.8 kΩ
+     - 97.6 kΩ
+     - 84.7 kΩ
+     - 84.7 kΩ
+
+The model agrees with the transistors to 0.003 dB, because the blocks are linear about one
+operating point and interact only through vbg and vout, which the Thevenin and Norton forms hold.
+The budget's totals are root sums of squares. The body of the vref_y filter is 16.0 Mohm at tt,
+18.4 at slow_cold and 13.6 at fast_hot in the model's runs, and it adds less than 0.1 µV to the
+total. The multiplier's current noise dominates above the filter corner and the core's flicker
+noise below 10 Hz, so the stretch row noise_lf is missed by six to eight times. The transistor row
+spread_mc (σ/mean 0.0052 to 0.0059 over 20 samples) is 1.55 to 1.76% as 3 sigma, within 0.2 percentage points of
+the model's spread. The planted fault with the op-amp's input pair at a tenth of its area fails
+the spread row in the same run.
+
+Sequencer logic and flow
+------------------------
+
+From the same sign-off run. The testbench (logic/tb/dolquietref_seq_tb.sv, Icarus) made 9796
+checks with no failure. It checks byp high while en or pgood is low, the fall of byp on exactly the
+102nd clock edge after the reset is released for HOLD_CYCLES of 100 and of 5, en falling in
+mid-count and rising again, en pulses shorter than a clock period, pgood falling after byp has
+fallen, and the clock stopped before and after byp falls. The reset test starts every case from
+unknown registers and found no unknown byp in 539 samples each for en low at power-up, en tied to
+the supply and en high before the first clock edge, with pgood low at power-up as the macro makes
+it. With en and pgood both high before the first clock edge, byp stays unknown through the run
+(539 of 539 samples), because no reset event reaches the registers. That case is a listed miss in
+signoff/pending.
+
+The stock flow for sky130hd (flow/run.sh) placed and routed the sequencer (10 registers, 38 cells
+after the clock tree, 577 µm² of cells on a 60 × 60 µm die) with no violation. With the clock at
+10 ns and a 5% derate, the worst slacks are 4.032 ns setup and 0.701 ns hold at ss_n40C_1v60, and
+5.355 ns setup and 0.209 ns hold at ff_n40C_1v95.
+
+Faults
+------
+
+The sign-off run caught its three planted faults: the op-amp's inputs swapped (vout), the op-amp's
+input pair at a tenth of its area (spread) and the hold counter one cycle short (logic_failures).
+``signoff run signoff/capmult.toml`` caught the two faults of the drawn multiplier by LVS.
+
 Start-up
 --------
 
 While the bypass is closed the multiplier's output is parted from vout, because the vout edge of
 start-up drives X out of the conveyor's range and rails the chain until X recovers, about 0.8 ms
 at slow_cold. Before that change the chain loaded vbg through the bypass, and start_core was
-1.013 ms at slow_cold on the extracted multiplier. The bypass now opens with vbg settled, and the
-output settles within 0.5 to 2.2 ms of enable. The slow_cold figure is the longest because X is
-still recovering when the bypass opens there.
+1.013 ms at slow_cold on the extracted multiplier. The bypass now opens with vbg settled. Before the
+hold counted from pgood, the bypass opened at slow_cold while X was still recovering, vout dipped
+24 mV and settled 2.13 ms after enable (commit 8ed9399). The hold now starts 0.16 ms later there, X
+is back when the bypass opens, and the output settles within 0.53 to 1.15 ms of enable.
 
 vbg goes below ground for under a microsecond when en rises: to −0.28 V at slow_cold, −0.19 V at
 tt and −0.09 V at fast_hot (benches/outside/startup_probe.sp, ``make cases``, commit ced286b).

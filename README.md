@@ -8,7 +8,8 @@ board capacitor. The multiplier scales
 a 100 pF cap_mim_m3_1: a CCII holds the capacitor's far plate at a quiet level and conveys its current
 into two weak-inversion OTA stages, whose transconductance ratios K = 5 and M = 4 return 20 times
 that current to `vout`. A SystemVerilog sequencer holds a bypass switch across the resistor for 100
-cycles of the 100 kHz clock after enable, so start-up is not slowed by the filter.
+cycles of the 100 kHz clock once the core regulates (pgood), so start-up is not slowed by the filter.
+The datasheet is doc/datasheet.rst.
 
 ```
  vdd ──┬──────────────┬──────────────────────────────────────────────┐
@@ -19,56 +20,68 @@ cycles of the 100 kHz clock after enable, so start-up is not slowed by the filte
        │ trim[2:0] ─> Q1x4, Q2x96 │                         C 100 pF MIM                │
        │              R1, R2      └─── R 80 kohm ───────────┴──── vout ─────────────────┘
        │                          └── bypass (PMOS + 10 kohm) ┘    │  ├─ C_hf (MOS) to vss
-  en ──┴──> dolquietref_seq (clk 100 kHz) ── byp                   └─> 2 pF buffer gate
+  en ──┴──> dolquietref_seq (clk 100 kHz, pgood) ── byp            └─> 2 pF buffer gate
 ```
 
 ## Results
 
-The figures below come from one `signoff run signoff/dolquietref.toml` on the circuits of commit
-8ed9399, which ended SIGNOFF OPEN, with the multiplier simulated from its extracted layout and the
-other blocks from their schematics (transistor netlists with junction areas and estimated wire
-loads). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high), fast_hot (ff, 1.98 V, 125 C, low) and fast_hot_low (ff, 1.62 V, 125 C, low). The worst value
-is given with its corner.
+The figures below come from the `signoff run signoff/dolquietref.toml` that `.ci/run` made on a
+clean clone of commit 30a98ac, which ended SIGNOFF OPEN. Transistor figures are from the multiplier
+simulated from its extracted layout and the other blocks from their schematics (transistor
+netlists with junction areas and estimated wire loads). Model figures are from the noise and error
+model, whose parameters are block runs at the same corner. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and
+fast_hot_low (ff, 1.62 V, 125 C, low). The worst value is given with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | noise, 10 Hz to 100 kHz | at most 80 uV | 56.7 uV | fast_hot | met, multiplier extracted |
 | shift, bypass closed to filter active | at most 3 mV | 0.88 mV | fast_hot_low | met |
 | tc, box method, 1.8 V | at most 60 ppm/C | 39.5 ppm/C | fast_hot | met |
-| startup, within 1 mV | at most 3 ms | 2.13 ms | slow_cold | met |
+| startup, within 1 mV | at most 3 ms | 1.15 ms | slow_cold | met |
 | psr at 10 kHz | at least 40 dB | 45.7 dB | slow_cold | met |
-| spread, 3 sigma (model) | at most 2% | | | open: the model is not built |
+| spread, 3 sigma (model) | at most 2% | 1.66% | fast_hot_low | met, model |
 | idd | at most 40 uA | 32.6 uA | tt | met |
 | noise_10k (stretch) | at most 100 nV/rtHz | 86.5 nV/rtHz | fast_hot_low | met |
-| noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | | | open: the model is not built |
+| noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | 38.2 uV | fast_hot | missed, stretch, model |
 | vout_typical | 1.188 to 1.212 V | 1.2033 V | tt | met |
 | vout | 1.164 to 1.236 V | 1.1975 V | slow_cold | met |
-| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0039 | fast_hot_low | met |
-| pm_core, filter active | at least 45 deg | 50.9 deg | fast_hot | met |
-| pm_core_bypass | at least 45 deg | 59.1 deg | fast_hot | met |
+| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0059 | fast_hot | met |
+| pm_core, filter active | at least 45 deg | 51.0 deg | fast_hot | met |
+| pm_core_bypass | at least 45 deg | 59.2 deg | fast_hot | met |
 | pm_ccii | at least 45 deg | 60.1 deg | fast_hot | met |
 | pm_mult | at least 45 deg | 87.3 deg | slow_cold | met |
 | filter_peaking | at most 1 dB | 0 dB | all | met |
 | start_bias, within 5% | at most 1 ms | 0.0073 ms | tt | met |
 | start_core, within 1% | at most 1 ms | 0.154 ms | slow_cold | met |
-| model_noise | at most 1.5 dB | | | open: the model is not built |
-| logic_failures, logic_checks, logic_reset | 0, at least 1, 0 | | | open: the logic bench is not built |
-| flow_violations and the four slacks | 0, at least 0 ns | | | open: the flow is not built |
+| model_noise, model against transistors | at most 1.5 dB | 0.003 dB | fast_hot_low | met, model |
+| logic_failures / logic_checks / logic_reset | 0 / at least 1 / 0 | 0 / 9796 / 0 | no corner | met, Icarus |
+| flow_violations | 0 | 0 | no corner | met, stock flow |
+| flow setup / hold slack, ss_n40C_1v60 | at least 0 ns | 4.032 / 0.701 ns | slow Liberty | met, 5% derate |
+| flow setup / hold slack, ff_n40C_1v95 | at least 0 ns | 5.355 / 0.209 ns | fast Liberty | met, 5% derate |
 | ceq_ratio (own), C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.146 | tt | missed after three attempts |
+| start-up variants (own): en tied to the supply, en before the supply, supply dip | settle at most 3 ms | 1.16 / 1.16 / 0.16 ms | slow_cold | met |
+| byp_cycles (own), pgood rise to byp fall, four start-up benches | 101 to 102.1 | 101.08 to 101.86 | all | met |
+| pgood edges and top at the rise (own) | one rise, no fall (dip: 2 and 1); top at least 1.22 V | as required; 1.2351 V | fast_hot_low | met |
 | branch_min (own), smallest multiplier branch, 20 samples | at least 100 nA | 114.5 nA | slow_cold | met, schematic (signoff/margins.toml) |
 | ceq (own, multiplier alone) | 1.6 to 2.8 nF | 1.905 nF | fast_hot | met, extracted (signoff/capmult.toml) |
 
-The multiplier's own C_eq is 2.12 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
+The model's budget at fast_hot, the noisiest corner, is 50.4 uV of the multiplier's current noise,
+21.6 uV of the core and op-amp, 12.6 uV of the multiplier's voltage noise at X, 6.6 uV of the bias
+generator, 1.3 uV of the filter resistor and 2.9 uV of the vref_y filter's body, which ngspice
+leaves silent. The spread's 3 sigma terms at fast_hot are 0.62% (op-amp offset), 0.94% (pnp and
+resistor ratios) and 1.11% (multiplier imbalance), with 0.07% of mean shift. The stretch row
+noise_lf is missed by six to eight times, because the core's flicker noise sits below the filter.
+The multiplier's own C_eq is 2.11 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
 negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
-The 16 Mohm body of the vref_y filter makes no noise in ngspice, and its share, computed apart,
-is 2.2 to 2.9 uV, which adds less than 0.1 uV to the noise figures. The multiplier's layout passes
-DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It covers 292,975 um2, against
-about 1 mm2 of cap_mim_m3_1 that 2 nF would take as a plain capacitor. The planted faults are
-caught: the core op-amp's inputs swapped (vout), a pair half drawn on the wrong input in the
-layout (LVS) and OTA4's inputs swapped in the schematic (LVS). doc/results.rst gives every figure
-at every corner and crossing, the runs outside sign-off and what was not run, and doc/layout.rst
-the layout.
+The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It
+covers 292,975 um2, against about 1 mm2 of cap_mim_m3_1 that 2 nF would take as a plain capacitor.
+Five planted faults are caught: the core op-amp's inputs swapped (vout), the op-amp's input pair at
+a tenth of its area (spread, through the model), the hold counter one cycle short (logic_failures),
+a pair half drawn on the wrong input in the layout (LVS) and OTA4's inputs swapped in the schematic
+(LVS). The datasheet (doc/datasheet.rst) gives every row as minimum, typical and maximum with its
+curves, doc/results.rst every figure at every corner and crossing, the runs outside sign-off and
+what was not run, and doc/layout.rst the layout.
 
 ## Design
 
@@ -95,6 +108,20 @@ closed a PMOS in the filter block parts OTA4's out+ from vout, because the start
 drives X out of the conveyor's range and the railed chain would otherwise load vbg through the
 bypass.
 
+The start-up circuit gives a power-good, pgood, once the detector is released and the gate of the
+op-amp's second stage has held its working level for 7 to 30 µs, through a Schmitt trigger, and
+drops it at once when the op-amp rails. The sequencer is held in reset while en or pgood is low, so
+a power-up with en tied to the supply or high before it, and a dip of the supply, each start a
+fresh hold of 100 cycles once the core regulates.
+
+The noise and error model (model/) adds the blocks' contributions at vout from block runs at each
+corner: the core and bias generator as a Thevenin source at vbg, the filter resistor, and the
+multiplier as a Norton source at vout whose admittance holds C_eq(f) as the transistors have it.
+It adds the thermal noise of the vref_y filter's 16 Mohm body, which ngspice leaves silent, and is
+compared with .noise on the whole reference from 10 Hz to 100 kHz without that body. The spread is
+3 sigma of the op-amp offset, the core's ratios and the multiplier's imbalance current, from 20
+fixed-seed samples each, plus the multiplier's mean shift.
+
 The plan was changed in these places. The first three rows and the OTA4 row also depart from the
 specification's own words, and signoff/pending lists them while they stand.
 
@@ -107,9 +134,12 @@ specification's own words, and signoff/pending lists them while they stand.
 | OTA4 with cascoded differential outputs, as the specification names it, and a dummy load | single-ended, out+ collects both halves | a grounded capacitor needs one output, headroom above vout, and M as a device ratio |
 | CCII X stage class AB | class A sinks, sourcing limited to about 160 nA | headroom at the 0.6 to 0.9 V levels of X and Z |
 | vref_y filtered only | its filter is shorted while byp is high | vref_y settles before the bypass opens (doc/failures/vref-y-settling.rst) |
+| sequencer started by en | by en and pgood from the core | a power-up with en tied to the supply left the sequencer unknown, and a power-good from the bias alone comes up below the core's supply (the design review, DR22 and DR27; doc/failures/pgood-from-kick.rst) |
 
-The first cut's changes were reviewed (doc/design_review.rst, DR14 to DR29). The revisions made
-since then have not had a review of their own, which signoff/pending lists.
+The first cut's changes were reviewed (doc/design_review.rst, DR14 to DR29), and so were the later
+revisions of the multiplier, the power-good and the model (DR30 to DR34). Two of those cases are
+not mended and stay in signoff/pending: on a slow supply ramp at slow_cold pgood can rise early
+(DR31), and the bypass can open while X is still recovering (DR32).
 
 ## Pins
 
@@ -117,29 +147,35 @@ since then have not had a review of their own, which signoff/pending lists.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and pnp collectors |
-| en | input | high enables the reference; low powers it down, re-arms the start-up circuit and closes the bypass |
+| en | input | high enables the reference; low powers it down and re-arms the start-up circuit |
 | byp | input | from dolquietref_seq through a kit buffer; high closes the bypass |
 | trim0, trim1, trim2 | input | static TC trim code, 100 (trim2 high) is the untrimmed state, about 2.6 mV a step |
 | vout | output | filtered 1.2 V, for a 2 pF buffer gate |
+| pgood | output | power-good, high once the core regulates, with hysteresis, to dolquietref_seq |
 
-The sequencer dolquietref_seq (logic/dolquietref_seq.sv) has the pins clk, en and byp.
+The sequencer dolquietref_seq (logic/dolquietref_seq.sv) has the pins clk, en, pgood and byp. It is
+reset while en or pgood is low, and byp is then high. clk must run whenever en is high, because a
+supply dip that drops pgood closes the bypass again and only the clock opens it.
 
 ## Use
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE,
-Icarus Verilog, make and Python 3 with NumPy, gdstk and matplotlib, with the SKY130 kit under
-`$PDK_ROOT`.
+Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, make and
+Python 3 with NumPy, gdstk and matplotlib, with the SKY130 kit under `$PDK_ROOT`.
 
     make reference    # the reference at tt: vout, C_eq at 1 kHz and 100 kHz, integrated noise
     make layout       # the multiplier's GDS in build/layout/
     make layout-png   # its picture in doc/
+    make logic-bench  # the sequencer's testbench and reset test in Icarus
+    make flow         # the sequencer through the stock flow for sky130hd, slack at slow and fast
     make check        # the project's tests, then signoff run on every configuration in signoff/
+    make datasheet    # the datasheet's table and curves from the last sign-off run
 
 `make check` is the test command, and `.ci/run` installs the Python packages and calls it. It runs
 `signoff run` on signoff/capmult.toml (the drawn multiplier alone: DRC, LVS, extraction and its
 C_eq row), signoff/margins.toml (branch currents and device margins on the schematic) and
 signoff/dolquietref.toml (every row of the specification, multiplier extracted), in that order.
-On a clean clone on 8 cores `.ci/run` took 319 s. Its last line is the verdict of `signoff run`
+On a clean clone on 8 cores `.ci/run` took 1266 s, within the 30 minutes that CI aims at. Its last line is the verdict of `signoff run`
 on the reference. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open rows in signoff/pending, which `make check` prints first.
 
@@ -147,7 +183,8 @@ Other targets: `make gmid` builds the gm/ID tables and the pnp's VBE over temper
 build/gmid/ from ngspice sweeps, `make logic` compiles the sequencer for d_cosim, `make reenable`
 runs start-up with the supply already up, `make crossings` runs every bench at the corner
 crossings, and `make cases` runs the recorded cases (the pnp flicker exponent, the vref_y filter's
-body noise, the start-up probe and the supply paths at fast_hot_low), all outside sign-off. Their
+body noise, the start-up probe, the supply paths at fast_hot_low and a 2.5 ms supply ramp), all
+outside sign-off. Their
 results are in doc/results.rst.
 
 ## Files
@@ -155,10 +192,12 @@ results are in doc/results.rst.
 | Path | Contents |
 |---|---|
 | circuits/ | one block a file: bgr_core, bgr_opamp, bgr_startup, biasgen, ccii, ota, ota_do, capmult, rfilter and the top level dolquietref |
-| logic/ | the start-up sequencer and its make fragment |
+| logic/ | the start-up sequencer, its testbench and reset test (logic/tb/), their runner and the make fragment |
+| model/ | the noise and error model (dolquietref_model.py), its block runs (characterise.py) and their decks |
+| flow/ | the sequencer's run through the stock flow: configuration, constraints and the script that prints its figures |
 | benches/ | ngspice decks of the sign-off benches and their shared harness; benches/outside/ holds the runs outside sign-off |
 | layout/ | the multiplier's layout script (capmult.py) and its plotter (plot.py) |
 | scripts/ | gm/ID sweeps (gmid.py) and the figures computed from the benches' tables (measure.py) |
 | signoff/ | the sign-off configurations of the reference, of the drawn multiplier and of the device margins, the locked limits and the open rows |
-| tests/ | tests of the measurement code and of the layout's common centroids, and the planted faults in tests/faults/ |
-| doc/ | results, layout, design review, design failures and recorded attempts |
+| tests/ | tests of the measurement code, the model's arithmetic, the flow's report parser, the logic runner and the layout's common centroids, and the planted faults in tests/faults/ |
+| doc/ | datasheet and its generator (datasheet.py, with the generated table and plots), results, layout, design review, design failures and recorded attempts |
