@@ -473,7 +473,8 @@ Corner crossings
 ``make crossings`` runs every bench's shortest form at the crossings that the ranges allow,
 outside sign-off (benches/outside/crossings.toml, schematic, circuits of commit 6c6a1b2, before
 the multiplier's output was parted during the bypass). fast_hot_low is now a locked corner. The
-start-up bench was run again at each crossing on commit 8ed9399.
+start-up bench was run again at each crossing on commit 8ed9399, and once more with the power-good
+and the gated sequencer on commit afa7003.
 
 .. list-table::
    :header-rows: 1
@@ -558,6 +559,16 @@ start-up bench was run again at each crossing on commit 8ed9399.
      - 1.832 / 0.109
      - 0.778 / 0.113
      - 0.637 / 0.104
+   * - settle_ms / core_ms, hold counted from pgood (startup, commit afa7003)
+     - 0.576 / 0.116
+     - 1.076 / 0.109
+     - 0.778 / 0.113
+     - 0.637 / 0.104
+   * - pgood_ms / byp_cycles / pgood rises and falls (startup, commit afa7003)
+     - 0.110 / 101.25 / 1, 0
+     - 0.074 / 101.80 / 1, 0
+     - 0.089 / 101.36 / 1, 0
+     - 0.095 / 101.75 / 1, 0
 
 At fast_hot_passive_high, core_ms was 1.013 ms, over the 1 ms of the row start_core, before the
 multiplier's output was parted during the bypass. Every other figure meets its row at every
@@ -568,5 +579,8 @@ Not run
 -------
 
 Mismatch at the crossings, the supply current at other corners as a row, tc at the crossings,
-and the flicker, body-noise and start-up cases on the extracted multiplier have not been run. No
-figure comes from the model, which is not built.
+and the flicker, body-noise and start-up cases on the extracted multiplier have not been run. The
+benches other than startup have not been run at the crossings since commit 6c6a1b2, and the start-up
+variants (en tied to the supply, en before the supply, the dip) not at all there. The recorded
+cases of ``make cases`` and ``make reenable`` other than the slow ramp predate the power-good. The
+supply current with en low was not simulated. The model runs at the four locked corners only.
