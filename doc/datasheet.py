@@ -168,7 +168,7 @@ def plot_filter(folder, out):
     vout = measure.column(table, "v(vout)")
     response = vout / measure.column(table, "vbg")
     current = measure.column(table, "i_base") + measure.column(table, "i_iout")
-    capacitance = np.imag(current / vout) / (2 * math.pi * frequency)
+    capacitance = measure.capacitance(frequency, current, vout)
     fig, axis = figure()
     axis.semilogx(frequency, 20 * np.log10(np.abs(response)), label="vout/vbg")
     axis.set_xlabel("frequency (Hz)")

@@ -129,11 +129,11 @@ def device_power(raw, prefix):
         if name.startswith("onoise.m."):
             if name.endswith(MOS_SOURCES):
                 continue
-            path = name[len("onoise.m."):]
+            path = name.split(".", 2)[2]
         elif name.startswith(("onoise_r.", "onoise_q.")):
             if name.endswith(OTHER_SOURCES):
                 continue
-            path = name[len("onoise_r."):]
+            path = name.split(".", 1)[1]
         else:
             continue
         if path.startswith(prefix):
@@ -230,25 +230,17 @@ def resistor_run(folder, header, vout):
     return 0.01 / current
 
 
-def core_mismatch_runs(folder):
-    samples = {"seed": [], "vbg_v": [], "input_v": []}
+def mismatch_runs(folder, deck, stem, names, params=None):
+    """One deck at every seed, its printed figures gathered into a table."""
+    samples = {"seed": [], **{name: [] for name in names}}
     for seed in SEEDS:
-        values = simulate(render("core_mismatch.sp", folder, f"core_seed_{seed}", sample_header(folder, seed)))
-        vbg, offset = need(values, ["vbg_v", "input_v"], f"core seed {seed}")
+        path = render(deck, folder, f"{stem}_seed_{seed}", sample_header(folder, seed), params)
+        values = need(simulate(path), names, f"{stem} seed {seed}")
         samples["seed"].append(seed)
-        samples["vbg_v"].append(vbg)
-        samples["input_v"].append(offset)
-    model.write_columns(folder / "core_samples.txt", {key: np.array(value, dtype=float) for key, value in samples.items()})
-
-
-def multiplier_mismatch_runs(folder, vout):
-    samples = {"seed": [], "isense_a": []}
-    for seed in SEEDS:
-        deck = render("multiplier_mismatch.sp", folder, f"multiplier_seed_{seed}", sample_header(folder, seed), {"vout_level": vout})
-        (current,) = need(simulate(deck), ["isense_a"], f"multiplier seed {seed}")
-        samples["seed"].append(seed)
-        samples["isense_a"].append(current)
-    model.write_columns(folder / "multiplier_samples.txt", {key: np.array(value, dtype=float) for key, value in samples.items()})
+        for name, value in zip(names, values):
+            samples[name].append(value)
+    table = {key: np.array(value, dtype=float) for key, value in samples.items()}
+    model.write_columns(folder / f"{stem}_samples.txt", table)
 
 
 def main():
@@ -262,8 +254,8 @@ def main():
         core = core_run(folder, header)
         current, body = multiplier_run(folder, header, vout)
         resistance = resistor_run(folder, header, vout)
-        core_mismatch_runs(folder)
-        multiplier_mismatch_runs(folder, vout)
+        mismatch_runs(folder, "core_mismatch.sp", "core", ["vbg_v", "input_v"])
+        mismatch_runs(folder, "multiplier_mismatch.sp", "multiplier", ["isense_a"], {"vout_level": vout})
 
         scalars = {"vout_v": vout, "isense_a": current, "r_ohm": resistance, "ry_ohm": body}
         scalars.update({name: core[name] for name in ("vbg_v", "input_v", "vbg_plus_v", "vbg_minus_v")})

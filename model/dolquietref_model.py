@@ -96,13 +96,11 @@ def integrate_power(frequency, power, low, high):
     """Integral of a power density from low to high, trapezoidal in log frequency."""
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(power, dtype=float)
-    if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
-        raise ModelError("frequencies must be positive and rise")
-    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9) or low >= high:
-        raise ModelError(f"{low} to {high} Hz is not inside the sweep")
+    if np.any(frequency <= 0):
+        raise ModelError("frequencies must be positive")
     if np.any(power < 0):
         raise ModelError("a power density is negative")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    inside = measure.band(frequency, low, high)
     x = np.log(frequency[inside])
     y = power[inside] * frequency[inside]
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))

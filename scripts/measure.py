@@ -174,13 +174,18 @@ def rise_db(frequency, response, low, high):
     return max(float(np.max(level - np.minimum.accumulate(level))), 0.0)
 
 
+def capacitance(frequency, current, voltage):
+    """Capacitance seen by a current into a node, Im(I/V)/omega, at every frequency."""
+    admittance = np.asarray(current) / np.asarray(voltage)
+    return np.imag(admittance) / (2 * math.pi * np.asarray(frequency, dtype=float))
+
+
 def capacitance_at(frequency, current, voltage, at):
-    """Capacitance seen by a current into a node, Im(I/V)/omega, at a frequency."""
+    """The same at one frequency."""
     frequency = np.asarray(frequency, dtype=float)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at} Hz is outside the sweep")
-    admittance = np.asarray(current) / np.asarray(voltage)
-    value = np.imag(admittance) / (2 * math.pi * frequency)
+    value = capacitance(frequency, current, voltage)
     return float(np.interp(math.log(at), np.log(frequency), value))
 
 
