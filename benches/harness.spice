@@ -24,7 +24,7 @@ xt1 vss trim1 vss pin_drive
 xt0 vss trim0 vss pin_drive
 .ends ref_pins
 
-.subckt seq_drive vdd vss en_pin pgood byp cycles=1e6
+.subckt seq_drive vdd vss en_pin pgood byp clk_req cycles=1e6
 * 100 khz bench clock from time 0 for a fixed count of cycles, 30 ns edges
 * after its last pulse the source makes no more breakpoints, so the rest of the run takes long
 * steps. with no count given the clock runs to the end of the run.
@@ -32,13 +32,23 @@ vclk clk_src vss pulse(0 {vdd} 2.485u 30n 30n 4.97u 10u {cycles})
 rclk clk_src clk_pin 1k
 cclk clk_pin vss 2p
 
-* sequencer rtl, inputs in declaration order (clk, en, pgood)
+* sequencer rtl, inputs in declaration order (clk, en, pgood), outputs (byp, clk_req)
 abridge_in [clk_pin en_pin pgood] [clk_d en_d pgood_d] seq_in
-aseq [clk_d en_d pgood_d] [byp_d] seq_rtl
-abridge_out [byp_d] [byp_dac] seq_out
+aseq [clk_gated en_d pgood_d] [byp_d clk_req_d] seq_rtl
+abridge_out [byp_d clk_req_d] [byp_dac clk_req] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model seq_rtl d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/logic/dolquietref_seq.vvp"]
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20n t_fall=20n
+
+* clock gate of the system clock, a latch open while the clock is low and an and, so the
+* sequencer is clocked only while it asserts clk_req. it stays digital because a kit gate
+* cell on the 100 khz edges more than doubles the run time of the start-up benches.
+aclk_inv clk_d clk_low gate_inv
+agate_latch clk_req_d clk_low null null gate_enable null gate_latch
+agate_and [clk_d gate_enable] clk_gated gate_and
+.model gate_inv d_inverter rise_delay=1n fall_delay=1n
+.model gate_latch d_dlatch data_delay=1n enable_delay=1n set_delay=1n reset_delay=1n ic=0
+.model gate_and d_and rise_delay=1n fall_delay=1n
 
 * byp through the kit buffer
 rbyp byp_dac byp_in 1k

@@ -6,7 +6,8 @@ module dolquietref_seq #(
     input  logic clk,
     input  logic en,
     input  logic pgood,
-    output logic byp
+    output logic byp,
+    output logic clk_req
 );
 
   localparam int WIDTH = $clog2(HOLD_CYCLES + 1);
@@ -40,5 +41,9 @@ module dolquietref_seq #(
   // run also closes the bypass directly, because a simulator that starts with run
   // already low sees no negedge and would leave the registers unknown until a clock edge
   assign byp = !run || hold;
+
+  // the clock is needed only while the bypass is closed, so after start-up nothing in or
+  // around the macro is clocked. a dip that drops pgood raises byp and clk_req together.
+  assign clk_req = en & byp;
 
 endmodule

@@ -12,7 +12,7 @@ rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xseq vdd 0 en_pin pgood byp seq_drive
+xseq vdd 0 en_pin pgood byp clk_req seq_drive
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
