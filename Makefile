@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet
+.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet spread shift-samples
 
 all: gmid logic
 
@@ -72,3 +72,23 @@ cases: logic
 	for corner in tt slow_cold fast_hot fast_hot_low; do \
 	  signoff sim $(CASES) startup_slow_ramp --corner $$corner --samples 0 --out build/cases/startup_slow_ramp_$$corner; \
 	done
+
+# mismatch records outside sign-off: the spread over three seeds of 20 samples and the bypass
+# step over 20 samples at each locked corner, multiplier extracted
+CORNERS := tt slow_cold fast_hot fast_hot_low
+MISMATCH := benches/outside/mismatch.toml
+JOBS ?= 2
+
+spread: logic layout
+	for corner in $(CORNERS); do \
+	  for seed in 1 2 3; do \
+	    signoff sim $(CONFIG) dc --corner $$corner --samples 20 --seed $$seed -j $(JOBS) --out build/spread/$$corner-$$seed; \
+	  done; \
+	done
+	$(PYTHON) scripts/mismatch.py spread build/spread/*
+
+shift-samples: logic layout
+	for corner in $(CORNERS); do \
+	  signoff sim $(MISMATCH) shift --corner $$corner --samples 20 -j $(JOBS) --out build/shift_samples/$$corner; \
+	done
+	$(PYTHON) scripts/mismatch.py shift build/shift_samples/*
