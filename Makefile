@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet spread shift-samples
+.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet spread shift-samples model-samples
 
 all: gmid logic
 
@@ -92,3 +92,9 @@ shift-samples: logic layout
 	  signoff sim $(MISMATCH) shift --corner $$corner --samples 20 -j $(JOBS) --out build/shift_samples/$$corner; \
 	done
 	$(PYTHON) scripts/mismatch.py shift build/shift_samples/*
+
+# the model's spread with 60 seeds of each block's mismatch, for the comparison with the spread
+model-samples: logic layout
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --at samples=60 -j $(JOBS) --out build/model_samples/$$corner; \
+	done

@@ -136,7 +136,11 @@ From one ``signoff run signoff/capmult.toml`` on commit 8ed9399 (SIGNOFF PASS, 7
      - both caught by lvs
      - 28 s
 
-The area is 292,975 um2 (352 by 833 um), against about 1 mm2 of cap_mim_m3_1 for a plain 2 nF.
+The area is 292,975 um2 (352 by 833 um). The fair comparison is a passive stack of nfet gate under
+cap_mim_m3_1, which holds about 9.9 fF/um2. The 3.07 nF that vout sees at 1 kHz (2.1 nF from the
+multiplier and 0.95 nF of C_hf) would take about 310,000 um2 as such a stack, 6% more than the
+multiplier, with no multiplier noise and no imbalance shift. The multiplier's case therefore rests on
+the linearity of the MIM against a MOS gate, not on area, until C_hf shrinks.
 
 Two faults are planted. The layout fault puts the B halves of the degenerated OTA input pairs on the
 wrong input, a copy slip in the interleaved pairs, and LVS reports the unmatched z and vcm nets. The

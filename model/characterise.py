@@ -15,7 +15,7 @@ import dolquietref_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
-SEEDS = range(1, 21)
+SAMPLES = 20
 RUN_LIMIT_S = 900
 
 MOS_SOURCES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs")
@@ -230,10 +230,22 @@ def resistor_run(folder, header, vout):
     return 0.01 / current
 
 
+def seeds():
+    """Seeds 1 to 20, or to the count that a run outside sign-off sets with --at samples=N."""
+    text = os.environ.get("SIGNOFF_SAMPLES", str(SAMPLES))
+    try:
+        count = float(text)
+    except ValueError:
+        count = 0.0
+    if count != int(count) or count < 2:
+        raise model.ModelError(f"the sample count {text!r} is not a whole number of at least 2")
+    return range(1, int(count) + 1)
+
+
 def mismatch_runs(folder, deck, stem, names, params=None):
     """One deck at every seed, its printed figures gathered into a table."""
     samples = {"seed": [], **{name: [] for name in names}}
-    for seed in SEEDS:
+    for seed in seeds():
         path = render(deck, folder, f"{stem}_seed_{seed}", sample_header(folder, seed), params)
         values = need(simulate(path), names, f"{stem} seed {seed}")
         samples["seed"].append(seed)

@@ -75,7 +75,10 @@ noise_lf is missed by six to eight times, because the core's flicker noise sits 
 The multiplier's own C_eq is 2.11 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
 negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
 The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It
-covers 292,975 um2, against about 1 mm2 of cap_mim_m3_1 that 2 nF would take as a plain capacitor.
+covers 292,975 um2. A passive stack of nfet gate under cap_mim_m3_1 (about 9.9 fF/um2) would hold
+the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 6% more, with no multiplier noise and no
+imbalance shift, so the multiplier's case rests on the MIM's linearity rather than on area until
+C_hf shrinks.
 Five planted faults are caught: the core op-amp's inputs swapped (vout), the op-amp's input pair at
 a tenth of its area (spread, through the model), the hold counter one cycle short (logic_failures),
 a pair half drawn on the wrong input in the layout (LVS) and OTA4's inputs swapped in the schematic
