@@ -17,8 +17,8 @@ set outside [at_mean_arrival clk]
 set asynchronous [get_ports {en pgood}]
 set_input_delay {*}$outside -max 2.0 $asynchronous
 set_input_delay {*}$outside -min 0.0 $asynchronous
-set_output_delay {*}$outside -max 2.0 [get_ports byp]
-set_output_delay {*}$outside -min 0.0 [get_ports byp]
+set_output_delay {*}$outside -max 2.0 [get_ports {byp clk_req}]
+set_output_delay {*}$outside -min 0.0 [get_ports {byp clk_req}]
 
 # en and pgood are asynchronous to clk and reach the registers only as the reset, whose release the counter
 # ignores until the synchroniser's output rises, so they keep a bound of one period and no removal or hold check.

@@ -56,8 +56,35 @@ def test_short_hold_fault_is_caught(tmp_path):
     copy = tmp_path / "logic" / RTL.name
     copy.parent.mkdir()
     shutil.copy(RTL, copy)
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True, capture_output=True)
+    applied = subprocess.run(
+        ["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True, capture_output=True, text=True
+    )
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout, applied.stdout
     assert figures(run_bench(tmp_path / "bench", copy))["failures"] > 0
+
+
+def mutated(tmp_path, old, new):
+    text = RTL.read_text()
+    assert old in text
+    copy = tmp_path / RTL.name
+    copy.write_text(text.replace(old, new))
+    return figures(run_bench(tmp_path / "bench", copy))
+
+
+# a powered-down macro that still requests the clock
+def test_clock_request_without_en_is_caught(tmp_path):
+    assert mutated(tmp_path, "assign clk_req = en & byp;", "assign clk_req = byp;")["failures"] > 0
+
+
+def test_clock_request_held_after_the_count_is_caught(tmp_path):
+    assert mutated(tmp_path, "assign clk_req = en & byp;", "assign clk_req = en;")["failures"] > 0
+
+
+# the hold register alone is unknown until the first clock edge
+def test_clock_request_from_the_register_is_unknown_at_power_up(tmp_path):
+    result = mutated(tmp_path, "assign clk_req = en & byp;", "assign clk_req = en & hold;")
+    assert result["failures"] == 0
+    assert result["reset_unknowns"] > 0
 
 
 def test_garbled_rtl_fails_the_run(tmp_path):

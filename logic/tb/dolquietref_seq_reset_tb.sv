@@ -7,6 +7,7 @@ module dolquietref_seq_reset_tb;
   localparam int DELAY_CYCLES = 10;
   localparam int CASES = 4;
   localparam int BOUND_CASES = 3;
+  localparam int OUTPUTS = 2;
 
   // inputs take their power-up values by declaration, which gives no event at time 0,
   // so the registers of each fresh instance start X until run falls or a clock edge
@@ -18,11 +19,13 @@ module dolquietref_seq_reset_tb;
   logic [CASES-1:0] en = 4'b1010;
   logic [CASES-1:0] pgood = 4'b1000;
   logic [CASES-1:0] byp;
+  logic [CASES-1:0] clk_req;
 
   int samples[CASES];
-  int unknowns[CASES];
-  time first_unknown[CASES];
-  time last_unknown[CASES];
+  int unknowns[CASES][OUTPUTS];
+  time first_unknown[CASES][OUTPUTS];
+  time last_unknown[CASES][OUTPUTS];
+  string ports[OUTPUTS] = '{"byp", "clk_req"};
   string titles[CASES] = '{
       "case a, en low at power-up",
       "case b, en high and pgood low at power-up",
@@ -36,19 +39,24 @@ module dolquietref_seq_reset_tb;
         .clk,
         .en(en[i]),
         .pgood(pgood[i]),
-        .byp(byp[i])
+        .byp(byp[i]),
+        .clk_req(clk_req[i])
     );
   end
 
   always #HALF_PERIOD clk = !clk;
 
   task automatic sample();
+    logic [OUTPUTS-1:0] values;
     for (int i = 0; i < CASES; i++) begin
       samples[i]++;
-      if ($isunknown(byp[i])) begin
-        if (unknowns[i] == 0) first_unknown[i] = $time;
-        last_unknown[i] = $time;
-        unknowns[i]++;
+      values = {clk_req[i], byp[i]};
+      for (int j = 0; j < OUTPUTS; j++) begin
+        if ($isunknown(values[j])) begin
+          if (unknowns[i][j] == 0) first_unknown[i][j] = $time;
+          last_unknown[i][j] = $time;
+          unknowns[i][j]++;
+        end
       end
     end
   endtask
@@ -72,6 +80,7 @@ module dolquietref_seq_reset_tb;
 
   initial begin
     int total;
+    int early;
 
     // en rises before the first clock edge in case c
     #(HALF_PERIOD / 2) en[2] = 1'b1;
@@ -85,17 +94,22 @@ module dolquietref_seq_reset_tb;
     pgood[0] = 1'b1;
     repeat (power_up[0].dut.HOLD_CYCLES + 2 * DELAY_CYCLES) @(negedge clk);
 
+    // every unknown output at every sample counts
     total = 0;
+    early = 0;
     for (int i = 0; i < CASES; i++) begin
-      if (i < BOUND_CASES) total += unknowns[i];
-      if (unknowns[i] == 0) $display("# %s: byp known at all %0d samples", titles[i], samples[i]);
-      else
-        $display("# %s: byp unknown at %0d of %0d samples, from %0d ns to %0d ns",
-                 titles[i], unknowns[i], samples[i], first_unknown[i],
-                 last_unknown[i]);
+      for (int j = 0; j < OUTPUTS; j++) begin
+        if (i < BOUND_CASES) total += unknowns[i][j];
+        else early += unknowns[i][j];
+        if (unknowns[i][j] == 0)
+          $display("# %s: %s known at all %0d samples", titles[i], ports[j], samples[i]);
+        else
+          $display("# %s: %s unknown at %0d of %0d samples, from %0d ns to %0d ns", titles[i],
+                   ports[j], unknowns[i][j], samples[i], first_unknown[i][j], last_unknown[i][j]);
+      end
     end
     $display("reset_unknowns = %0d", total);
-    $display("pgood_early_unknowns = %0d", unknowns[3]);
+    $display("pgood_early_unknowns = %0d", early);
     $finish;
   end
 

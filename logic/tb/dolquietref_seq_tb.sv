@@ -17,10 +17,14 @@ module dolquietref_seq_tb;
   logic pgood = 1'b0;
   logic byp_long;
   logic byp_short;
+  logic clk_req_long;
+  logic clk_req_short;
+  logic gate_clock = 1'b0;
 
   int checks = 0;
   int failures = 0;
   int edges = 0;
+  int clock_edges = 0;
   int fall_long = 0;
   int fall_short = 0;
 
@@ -30,7 +34,8 @@ module dolquietref_seq_tb;
       .clk,
       .en,
       .pgood,
-      .byp(byp_long)
+      .byp(byp_long),
+      .clk_req(clk_req_long)
   );
 
   dolquietref_seq #(
@@ -39,14 +44,20 @@ module dolquietref_seq_tb;
       .clk,
       .en,
       .pgood,
-      .byp(byp_short)
+      .byp(byp_short),
+      .clk_req(clk_req_short)
   );
 
-  // clock on a fixed grid, so that a stopped clock resumes in phase
-  always #HALF_PERIOD if (clock_on) clk = !clk;
+  // clock on a fixed grid, so that a stopped clock resumes in phase. while gate_clock is set
+  // a rising edge is let through only if dut_long requests the clock, as a gate cell in the
+  // system would do.
+  always #HALF_PERIOD if (clock_on && (clk || !gate_clock || clk_req_long === 1'b1)) clk = !clk;
 
-  // rising edges since run rose
-  always @(posedge clk) if (run) edges = edges + 1;
+  // rising edges since run rose, and in all
+  always @(posedge clk) begin
+    if (run) edges = edges + 1;
+    clock_edges = clock_edges + 1;
+  end
 
   always @(negedge run) begin
     edges = 0;
@@ -58,13 +69,19 @@ module dolquietref_seq_tb;
     return !run || edges < hold_cycles + SYNC_EDGES;
   endfunction
 
-  task automatic check(string name, logic value, logic want);
+  task automatic check(string name, string port, logic value, logic want);
     checks++;
     if ($isunknown(value) || value !== want) begin
       failures++;
-      $display("# FAIL %0d ns %s: byp = %b, expected %b (en %b, pgood %b, edge %0d after run rose)",
-               $time, name, value, want, en, pgood, edges);
+      $display("# FAIL %0d ns %s: %s = %b, expected %b (en %b, pgood %b, edge %0d after run rose)",
+               $time, name, port, value, want, en, pgood, edges);
     end
+  endtask
+
+  // clk_req follows byp while en is high and stays low while en is low
+  task automatic check_outputs(string name, logic byp, logic clk_req, logic want);
+    check(name, "byp", byp, want);
+    check(name, "clk_req", clk_req, en & want);
   endtask
 
   task automatic check_fall(string label);
@@ -82,16 +99,16 @@ module dolquietref_seq_tb;
   endtask
 
   task automatic check_both(string label, logic want);
-    check({label, ", dut_long"}, byp_long, want);
-    check({label, ", dut_short"}, byp_short, want);
+    check_outputs({label, ", dut_long"}, byp_long, clk_req_long, want);
+    check_outputs({label, ", dut_short"}, byp_short, clk_req_short, want);
   endtask
 
   // sampled one SETTLE after every edge of the clock grid, running or stopped
   initial begin
     #SETTLE;
     forever begin
-      check("dut_long", byp_long, expected(dut_long.HOLD_CYCLES));
-      check("dut_short", byp_short, expected(dut_short.HOLD_CYCLES));
+      check_outputs("dut_long", byp_long, clk_req_long, expected(dut_long.HOLD_CYCLES));
+      check_outputs("dut_short", byp_short, clk_req_short, expected(dut_short.HOLD_CYCLES));
       if (run && byp_long === 1'b0 && fall_long == 0) fall_long = edges;
       if (run && byp_short === 1'b0 && fall_short == 0) fall_short = edges;
       #HALF_PERIOD;
@@ -120,6 +137,29 @@ module dolquietref_seq_tb;
 
   task automatic start_clock(int idle_periods);
     #(idle_periods * PERIOD) clock_on = 1'b1;
+  endtask
+
+  task automatic check_gate_stopped(string label, int periods);
+    int first = clock_edges;
+    #(periods * PERIOD);
+    checks++;
+    if (clock_edges != first) begin
+      failures++;
+      $display("# FAIL %0d ns %s: %0d clock edges through the gate while clk_req was low",
+               $time, label, clock_edges - first);
+    end
+  endtask
+
+  // the gated clock must run exactly to the edge that opens the bypass
+  task automatic gated_count(string label);
+    #((dut_long.HOLD_CYCLES + SYNC_EDGES + 5) * PERIOD);
+    check_fall(label);
+    checks++;
+    if (edges != dut_long.HOLD_CYCLES + SYNC_EDGES) begin
+      failures++;
+      $display("# FAIL %s: %0d clock edges after run rose, expected %0d", label, edges,
+               dut_long.HOLD_CYCLES + SYNC_EDGES);
+    end
   endtask
 
   initial begin
@@ -206,6 +246,25 @@ module dolquietref_seq_tb;
     #(10 * PERIOD) en = 1'b1;
     start_clock(10);
     full_count("count after en toggled with the clock stopped");
+
+    // clock gated by clk_req; inputs change away from the monitor's samples
+    gate_clock = 1'b1;
+    #(2 * SETTLE);
+    check_gate_stopped("gated clock after the count", 10);
+
+    // pgood drop with the clock gated
+    pgood = 1'b0;
+    #SETTLE check_both("pgood falls with the clock gated", 1'b1);
+    #(5 * PERIOD) pgood = 1'b1;
+    gated_count("count with the clock gated");
+    check_gate_stopped("gated clock after the pgood drop", 10);
+
+    // en low with the clock gated
+    en = 1'b0;
+    #SETTLE check_both("en falls with the clock gated", 1'b1);
+    check_gate_stopped("gated clock with en low", 10);
+    en = 1'b1;
+    gated_count("count after en returns with the clock gated");
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
