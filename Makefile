@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/dolquietref.toml
 
-.PHONY: all gmid reference check test signoff reenable crossings cases clean layout layout-png datasheet
+.PHONY: all gmid reference check test signoff reenable crossings cases noise-devices clean layout layout-png datasheet
 
 all: gmid logic
 
@@ -72,3 +72,16 @@ cases: logic
 	for corner in tt slow_cold fast_hot fast_hot_low; do \
 	  signoff sim $(CASES) startup_slow_ramp --corner $$corner --samples 0 --out build/cases/startup_slow_ramp_$$corner; \
 	done
+
+# output noise of every device by block, outside sign-off: fast_hot over the noise row's band and tt
+# from 0.1 to 10 Hz. the schematic is simulated, because the extraction renames the multiplier's devices.
+NOISE := benches/outside/noise.toml
+NOISE_RUNS := build/noise_devices
+
+noise-devices: logic
+	signoff sim $(NOISE) noise_devices --corner fast_hot --schematic --samples 0 -j 1 --out $(NOISE_RUNS)/fast_hot
+	$(PYTHON) scripts/noise_devices.py $(NOISE_RUNS)/fast_hot/spec/noise_devices/fast_hot --low 10 --high 100e3 \
+	  --table $(NOISE_RUNS)/fast_hot.csv
+	signoff sim $(NOISE) noise_devices --corner tt --schematic --samples 0 -j 1 --out $(NOISE_RUNS)/tt
+	$(PYTHON) scripts/noise_devices.py $(NOISE_RUNS)/tt/spec/noise_devices/tt --low 0.1 --high 10 \
+	  --table $(NOISE_RUNS)/tt.csv
