@@ -247,7 +247,8 @@ module dolquietref_seq_tb;
     start_clock(10);
     full_count("count after en toggled with the clock stopped");
 
-    // clock gated by clk_req; inputs change away from the monitor's samples
+    // clock gated by clk_req
+    // inputs now change 2 to 4 us after a grid edge, away from the monitor's samples
     gate_clock = 1'b1;
     #(2 * SETTLE);
     check_gate_stopped("gated clock after the count", 10);
