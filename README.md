@@ -20,7 +20,7 @@ The datasheet is doc/datasheet.rst.
        │ trim[2:0] ─> Q1x4, Q2x96 │                         C 100 pF MIM                │
        │              R1, R2      └─── R 80 kohm ───────────┴──── vout ─────────────────┘
        │                          └── bypass (PMOS + 10 kohm) ┘    │  ├─ C_hf (MOS) to vss
-  en ──┴──> dolquietref_seq (clk 100 kHz, pgood) ── byp            └─> 2 pF buffer gate
+  en ──┴──> dolquietref_seq (clk 100 kHz, pgood) ── byp, clk_req   └─> 2 pF buffer gate
 ```
 
 ## Results
@@ -71,7 +71,11 @@ The model's budget at fast_hot, the noisiest corner, is 50.4 uV of the multiplie
 generator, 1.3 uV of the filter resistor and 2.9 uV of the vref_y filter's body, which ngspice
 leaves silent. The spread's 3 sigma terms at fast_hot are 0.62% (op-amp offset), 0.94% (pnp and
 resistor ratios) and 1.11% (multiplier imbalance), with 0.07% of mean shift. The stretch row
-noise_lf is missed by six to eight times, because the core's flicker noise sits below the filter.
+noise_lf is missed by six to eight times. Below the filter corner the chain's flicker current flows
+through R and the core's source, about 90 kohm, so 85% of the power from 0.1 to 10 Hz at tt is the
+flicker of the multiplier's mirrors and pairs (OTA3 31%, OTA1 26%, OTA4 12%, the CCII 10%, OTA2 5%)
+and 14% the core op-amp's, with the pnp and resistors under 1% (`make noise-devices`, schematic).
+From 10 Hz to 100 kHz at fast_hot the multiplier makes 84% of the power.
 The multiplier's own C_eq is 2.11 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
 negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
 The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It
@@ -156,9 +160,20 @@ not mended and stay in signoff/pending: on a slow supply ramp at slow_cold pgood
 | vout | output | filtered 1.2 V, for a 2 pF buffer gate |
 | pgood | output | power-good, high once the core regulates, with hysteresis, to dolquietref_seq |
 
-The sequencer dolquietref_seq (logic/dolquietref_seq.sv) has the pins clk, en, pgood and byp. It is
-reset while en or pgood is low, and byp is then high. clk must run whenever en is high, because a
-supply dip that drops pgood closes the bypass again and only the clock opens it.
+The sequencer dolquietref_seq (logic/dolquietref_seq.sv):
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 100 kHz clock, needed only while clk_req is high |
+| en | input | the macro's enable |
+| pgood | input | from the macro |
+| byp | output | high while en or pgood is low, and for 100 cycles after both are high |
+| clk_req | output | clock request, en and byp both high |
+
+It is reset while en or pgood is low, and byp is then high. A supply dip that drops pgood closes
+the bypass again and raises clk_req with byp, so the clock must run whenever clk_req is high and
+may stop once it falls. After start-up nothing in or around the macro is clocked, so .noise on the
+whole reference stays valid. With en low no clock is requested.
 
 ## Use
 
