@@ -55,11 +55,17 @@ xbypz1 vss sinkz_low vss vss sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=
 xbypx2 sinkx_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xbypz2 sinkz_low vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
-* sources two 4x20 in series at 200 na against flicker noise, cascodes gm/id 18
-xsrcx1 sx pbias srcx_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcx2 srcx_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sources four 8.7x20 in series at 200 na, against flicker noise and against the mismatch of x
+* and z, whose difference z carries to vout. four 8x20 carry 15% less than the pbias diode and
+* 9.5 carries more at fast_hot, which takes pm_ccii to 45 degrees. cascodes gm/id 18
+xsrcx1 sx pbias srcx_mid1 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcx2 srcx_mid1 pbias srcx_mid2 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcx3 srcx_mid2 pbias srcx_mid3 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcx4 srcx_mid3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
 xcasx x pcas sx vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsrcz1 sz pbias srcz_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrcz2 srcz_mid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrcz1 sz pbias srcz_mid1 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcz2 srcz_mid1 pbias srcz_mid2 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcz3 srcz_mid2 pbias srcz_mid3 vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
+xsrcz4 srcz_mid3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.7 l=20 ad=2.523 as=2.523 pd=17.98 ps=17.98
 xcasz z pcas sz vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

@@ -429,25 +429,27 @@ SINK_W, SINK_L = 20, 10
 SINK_DEG_L = 1094
 BYP_W, BYP_L = 30, 20
 BYP_MIM_W = 24
-SRC_W, SRC_L = 4, 20
+SRC_W, SRC_L = 8.7, 20
+SRC_STACK = 4
 SRC_CAS_W, SRC_CAS_L = 2, 1
 
 # ota_degenerated
 DEG_PAIR_W, DEG_PAIR_L = 20, 8
 DEG_R_L = 766
-DEG_LOAD_W, DEG_LOAD_L = 8, 10
+DEG_LOAD_W, DEG_LOAD_L = 16, 5
+DEG_LOAD_R_L = 438                  # source degeneration of the load mirror
 OTA2_COUNT = 5
 
 # ota
-OTA_PAIR_W, OTA_PAIR_L = 20, 4
-OTA_LOAD_W, OTA_LOAD_L = 4, 6
+OTA_PAIR_W, OTA_PAIR_L = 40, 4
+OTA_LOAD_W, OTA_LOAD_L = 8, 6
 OTA_MIRROR_W, OTA_MIRROR_L = 2, 5
 
 # ota_do
 DO_TAILS = 8
 DO_PAIR_UNITS = 4
 DO_PAIR_W, DO_PAIR_L = 20, 4
-DO_LOAD_W, DO_LOAD_L = 40, 2
+DO_LOAD_W, DO_LOAD_L = 80, 2
 DO_CAS_W, DO_CAS_L = 8, 1
 DO_NCAS_W, DO_NCAS_L = 4, 1
 DO_MIRROR_W, DO_MIRROR_L = 8, 20
@@ -527,11 +529,15 @@ def ccii_block():
         nfet(VSS, n("sinkz_low"), VSS, BYP_W, BYP_L),
         cap(n("sinkx_low"), VSS, BYP_MIM_W, BYP_MIM_W),
         cap(n("sinkz_low"), VSS, BYP_MIM_W, BYP_MIM_W),
-        pfet(n("sx"), "pbias", n("srcx_mid"), SRC_W, SRC_L),
-        pfet(n("sz"), "pbias", n("srcz_mid"), SRC_W, SRC_L),
-        pfet(n("srcz_mid"), "pbias", VDD, SRC_W, SRC_L),
-        pfet(n("srcx_mid"), "pbias", VDD, SRC_W, SRC_L),
     ]
+
+    # x and z sources as stacks of four, levels 1 and 2 placed xzzx and levels 3 and 4 zxxz
+    def source(side, level):
+        nets = [n(f"s{side}")] + [n(f"src{side}_mid{k}") for k in range(1, SRC_STACK)] + [VDD]
+        return pfet(nets[level - 1], "pbias", nets[level], SRC_W, SRC_L)
+
+    second += [source("x", 1), source("z", 1), source("z", 2), source("x", 2)]
+    second += [source("z", 3), source("x", 3), source("x", 4), source("z", 4)]
     second += centroid(lambda: pfet("x", "pcas", n("sx"), SRC_CAS_W / 2, SRC_CAS_L),
                        lambda: pfet("z", "pcas", n("sz"), SRC_CAS_W / 2, SRC_CAS_L))
     return [first, second]
@@ -548,10 +554,17 @@ def ota_degenerated(name, inp, inn, out):
         res(n("source_b"), n("degb_mid"), DEG_R_L / 2, DEG_SEGMENT),
         res(n("degb_mid"), n("tail"), DEG_R_L / 2, DEG_SEGMENT),
         res(n("dega_mid"), n("tail"), DEG_R_L / 2, DEG_SEGMENT),
-        pfet(n("drain_a"), n("drain_a"), n("load_mid"), DEG_LOAD_W, DEG_LOAD_L),
-        pfet(out, n("drain_a"), n("copy_mid"), DEG_LOAD_W, DEG_LOAD_L),
-        pfet(n("copy_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
-        pfet(n("load_mid"), n("drain_a"), VDD, DEG_LOAD_W, DEG_LOAD_L),
+        res(VDD, n("rload_mid"), DEG_LOAD_R_L / 2, DEG_SEGMENT),
+        res(VDD, n("rcopy_mid"), DEG_LOAD_R_L / 2, DEG_SEGMENT),
+        res(n("rcopy_mid"), n("copy_src"), DEG_LOAD_R_L / 2, DEG_SEGMENT),
+        res(n("rload_mid"), n("load_src"), DEG_LOAD_R_L / 2, DEG_SEGMENT),
+    ]
+    fingers = split(DEG_LOAD_W)
+    row += [
+        pfet(n("drain_a"), n("drain_a"), n("load_mid"), DEG_LOAD_W, DEG_LOAD_L, fingers),
+        pfet(out, n("drain_a"), n("copy_mid"), DEG_LOAD_W, DEG_LOAD_L, fingers),
+        pfet(n("copy_mid"), n("drain_a"), n("copy_src"), DEG_LOAD_W, DEG_LOAD_L, fingers),
+        pfet(n("load_mid"), n("drain_a"), n("load_src"), DEG_LOAD_W, DEG_LOAD_L, fingers),
     ]
     return [row]
 

@@ -36,6 +36,7 @@ def test_degenerated_ota():
     assert_common_centre(parts, "n", "g", ["vcm"], ["z"])
     assert_common_centre(parts, "p", "d", ["o.drain_a", "o.load_mid"], ["v4", "o.copy_mid"])
     assert_common_centre(parts, "r", "r1", ["o.source_a", "o.dega_mid"], ["o.source_b", "o.degb_mid"])
+    assert_common_centre(parts, "r", "r2", ["o.rload_mid", "o.load_src"], ["o.rcopy_mid", "o.copy_src"])
 
 
 def test_ota():
@@ -62,7 +63,9 @@ def test_conveyor():
     assert_common_centre(parts, "n", "d", ["x"], ["z"])
     assert_common_centre(parts, "n", "d", ["ccii.sinkx_drain"], ["ccii.sinkz_drain"])
     assert_common_centre(parts, "r", "r1", ["ccii.sinkx_low", "ccii.degx_mid"], ["ccii.sinkz_low", "ccii.degz_mid"])
-    assert_common_centre(parts, "p", "d", ["ccii.sx", "ccii.srcx_mid"], ["ccii.sz", "ccii.srcz_mid"])
+    stack = range(1, capmult.SRC_STACK)
+    assert_common_centre(parts, "p", "d", ["ccii.sx"] + [f"ccii.srcx_mid{k}" for k in stack],
+                         ["ccii.sz"] + [f"ccii.srcz_mid{k}" for k in stack])
     assert_common_centre(parts, "p", "d", ["x"], ["z"])
 
 
