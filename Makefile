@@ -59,7 +59,7 @@ crossings: logic
 	  done; \
 	done
 
-# recorded cases outside sign-off: flicker exponent, vref_y body noise, start-up probe, supply paths, slow supply ramp
+# recorded cases outside sign-off: flicker exponent, vref_y body noise, start-up probe, supply paths
 CASES := benches/outside/cases.toml
 
 cases: logic
@@ -69,6 +69,3 @@ cases: logic
 	  signoff sim $(CASES) startup_probe --corner $$corner --samples 0 --at tlow=20u --out build/cases/startup_probe_$$corner; \
 	done
 	signoff sim $(CASES) psr_paths --corner fast_hot_low --samples 0 --out build/cases/psr_paths
-	for corner in tt slow_cold fast_hot fast_hot_low; do \
-	  signoff sim $(CASES) startup_slow_ramp --corner $$corner --samples 0 --out build/cases/startup_slow_ramp_$$corner; \
-	done

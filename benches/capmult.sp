@@ -16,7 +16,7 @@ xbias vdd 0 en ib_mult vref_y bias kick byp biasgen
 
 * 1.2 v level through the 80 kohm filter resistor, bypass open, 2 pf buffer gate
 vlevel vbg 0 dc 1.2 ac 1
-xfilt vdd 0 vbg vout byp iout_mult iout rfilter
+xfilt vdd 0 vbg vout byp iout_mult iout x vref_y rfilter
 xload vout 0 gate_load
 
 * ammeters into the base capacitor and into ota4 out+, both on vout as in the reference, so

@@ -28,9 +28,9 @@ xt0 vss trim0 vss pin_drive
 * 100 khz bench clock from time 0 for a fixed count of cycles, 30 ns edges
 * after its last pulse the source makes no more breakpoints, so the rest of the run takes long
 * steps. with no count given the clock runs to the end of the run.
-vclk clk_src vss pulse(0 {vdd} 2.485u 30n 30n 4.97u 10u {cycles})
-rclk clk_src clk_pin 1k
-cclk clk_pin vss 2p
+* the bridge reads the source directly. a pin capacitor on this node made the solver follow
+* every clock edge with its truncation error and doubled the run time.
+vclk clk_pin vss pulse(0 {vdd} 2.485u 30n 30n 4.97u 10u {cycles})
 
 * sequencer rtl, inputs in declaration order (clk, en, pgood), outputs (byp, clk_req)
 abridge_in [clk_pin en_pin pgood] [clk_d en_d pgood_d] seq_in

@@ -1,11 +1,17 @@
-dolquietref supply dip to 1.0 V after the bypass has opened
+dolquietref supply dip after the bypass has opened, to the level dip (1.0 V by default)
 .include $ROOT/benches/harness.spice
 .include $ROOT/circuits/dolquietref.spice
 .options reltol=1e-5
 .csparam logic_level = {vdd/2}
 
-* supply ramp, dip at 1.4 ms to 1.0 V for 50 us with 10 us edges, back at 1.47 ms
-vdd vdd 0 pwl(0 0 10u {vdd} 1.4m {vdd} 1.41m 1.0 1.46m 1.0 1.47m {vdd})
+* supply ramp, dip for 50 us, back at 1.47 ms
+* the dip to 1.0 v has 10 us edges. a deeper dip has 1 us edges, because the supply then
+* falls below the working range of the start-up circuit before it can act.
+.param dip = 1.0
+.param edge = {dip < 0.75 ? 1u : 10u}
+.param t_dip = {1.47m - 50u - 2*edge}
+.csparam t_bottom = {1.47m - 50u - edge}
+vdd vdd 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip + edge} {dip} {1.47m - edge} {dip} 1.47m {vdd})
 ven en_src 0 pwl(0 0 20u 0 20.03u {vdd})
 ren en_src en_pin 1k
 cen en_pin 0 2p
@@ -21,7 +27,7 @@ xload vout 0 gate_load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) v(clk_req) v(xdut.x) v(xdut.xref.vref_y) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 100n 4.97m 0 2u
 let vout = v(vout)
 let vbg = v(xdut.xref.vbg)
@@ -34,7 +40,14 @@ let byp_fall_ms = (t_byp - 1.47m)*1e3
 echo "byp_fall_ms = $&byp_fall_ms"
 meas tran vout_end_v find v(vout) at=4.97m
 
-* pgood and byp at the threshold of the sequencer's input bridge
+* conveyor x against vref_y 1 us before byp falls
+let t_held = t_byp - 1u
+meas tran x_held_v find v(xdut.x) at=$&t_held
+meas tran y_held_v find v(xdut.xref.vref_y) at=$&t_held
+let x_minus_y_mv = (x_held_v - y_held_v)*1e3
+echo "x_minus_y_mv = $&x_minus_y_mv"
+
+* pgood and byp at the bridge threshold
 meas tran t_pgood when v(pgood)=$&logic_level rise=last
 meas tran t_open when v(byp)=$&logic_level fall=1 td=$&t_pgood
 let byp_cycles = (t_open - t_pgood)/10u
@@ -42,12 +55,26 @@ echo "byp_cycles = $&byp_cycles"
 let pgood_ms = (t_pgood - 1.47m)*1e3
 echo "pgood_ms = $&pgood_ms"
 meas tran pgood_top_v find v(xdut.top) at=$&t_pgood
+
+* edges of pgood and clk_req at the threshold of the sequencer's input bridge
+let points = length(time)
 let high = v(pgood) gt logic_level
-let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]
 let pgood_rises = floor(mean(steps gt 0)*(points - 1) + 0.5)
 let pgood_falls = floor(mean(steps lt 0)*(points - 1) + 0.5)
 echo "pgood_rises = $&pgood_rises"
 echo "pgood_falls = $&pgood_falls"
+
+* pgood while top is below 1.1 v, from the bottom of the dip
+let core_down = (v(xdut.top) lt 1.1)*(time ge t_bottom)
+let pgood_down = v(pgood)*core_down
+let pgood_core_down_v = vecmax(pgood_down)
+echo "pgood_core_down_v = $&pgood_core_down_v"
+let request = v(clk_req) gt logic_level
+let steps = request[1,points-1] - request[0,points-2]
+let clk_req_rises = floor(mean(steps gt 0)*(points - 1) + 0.5)
+let clk_req_falls = floor(mean(steps lt 0)*(points - 1) + 0.5)
+echo "clk_req_rises = $&clk_req_rises"
+echo "clk_req_falls = $&clk_req_falls"
 .endc
 .end

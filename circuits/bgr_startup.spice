@@ -48,7 +48,59 @@ xsn1 sn dwell vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xsfp vss waiting sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfn vdd waiting sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverter, drives the wire to the sequencer
-xop pgood waiting vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* supply condition, a tap of vdd against top
+* the tap reaches top at 1.43 v of supply rising and, with xdivs shorted, leaves it at
+* 1.37 v falling. the core can lose regulation near 1.26 v on a slow ramp at slow_cold
+* after the detector has first released, so pgood waits for this condition too.
+xdivs vdd divs vss sky130_fd_pr__res_high_po_0p35 l=57
+xdivt divs tap vss sky130_fd_pr__res_high_po_0p35 l=128
+xdivb tap divb vss sky130_fd_pr__res_high_po_0p35 l=1176
+xdiven divb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhys divs low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator, 10 to 28 na units from bias
+xcsrc nbias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcin1 cmirror tap ctail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcin2 cmp top ctail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt load, because with the pair's sources near 0.5 v a standard pfet diode left the pair no
+* drain room below 1.55 v of supply at slow_cold
+xcload1 cmirror cmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcload2 cmp cmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* low, high while the supply is below the threshold or en is low
+* lvt, so that it still outruns xlown near 1.2 v of supply, where cmp sits only 0.6 v below
+* vdd and a standard pfet gave a false supply good on a slow ramp at slow_cold
+xlowp low cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlown low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlowoff low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply good, rising in 15 to 45 us and falling at once
+* the node holds its charge through a dip, and when the supply falls faster than the
+* comparator acts it follows vdd down through xokp and xoksrc, so on a fast return it
+* starts near the dipped level and the detector acts first.
+xoksrc oksrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokp ok low oksrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokn ok low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokcap ok vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* threshold near vdd - |vtp|, so a partly charged ok still reads low
+* ok is left above the supply after a fast fall and turns the pull-down on. the capacitor to
+* vdd then lifts supply_low with the return of the supply, 0.5 ua on a 1 us edge against a
+* few na in xsun, until xsup takes over.
+xsup supply_low ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsun supply_low ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsupboot vdd supply_low sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* output nor, drives the wire to the sequencer
+* xop2 is weak and xon2 strong, so pgood stays low while supply_low is only partly lifted
+xop pgood_up waiting vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop2 pgood supply_low pgood_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xon pgood waiting vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xon2 pgood supply_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 mohm keeper, 0.9 ua while pgood is high. when the supply falls in about 1 us to near
+* 0.5 v, no gate here has the drive to discharge pgood, which otherwise stays near 0.6 v
+* through the dip at slow_cold.
+xpgoodkeep pgood vss vss sky130_fd_pr__res_high_po_0p35 l=1800
 .ends

@@ -17,7 +17,7 @@ xamp vdd vss bias inp inn amp drive bgr_opamp
 xcore vbg vss trim0 trim1 trim2 top inp inn bgr_core
 
 * filter
-xfilt vdd vss vbg rout byp iout_mult iout rfilter
+xfilt vdd vss vbg rout byp iout_mult iout x vref_y rfilter
 xmult vdd vss vout iout_mult vref_y ib_mult x xf base capmult
 
 * wire estimates

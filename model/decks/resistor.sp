@@ -9,7 +9,7 @@ vbyp byp 0 0
 vbg vbg 0 dc {vout_level}
 vout out 0 dc {vout_level - 0.01}
 vsense vout out dc 0
-xfilt vdd 0 vbg vout byp vout vout rfilter
+xfilt vdd 0 vbg vout byp vout vout vout vout rfilter
 
 .control
 op
