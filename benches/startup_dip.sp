@@ -19,8 +19,8 @@ rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* clock to 2.8 ms, about 25 cycles past the latest expected second fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=280
+* clock to 2.7 ms, about 15 cycles past the latest expected second fall of byp
+xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=270
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 

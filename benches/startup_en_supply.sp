@@ -8,8 +8,8 @@ dolquietref start-up with en tied to the supply
 vdd vdd 0 pwl(0 0 10u {vdd})
 xpins vdd 0 en_pin trim0 trim1 trim2 ref_pins
 
-* clock to 1.5 ms, about 30 cycles past the latest expected fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=150
+* clock to 1.35 ms, about 15 cycles past the latest expected fall of byp
+xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=135
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 

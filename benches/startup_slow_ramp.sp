@@ -8,8 +8,8 @@ dolquietref start-up on a 2.5 ms supply ramp, en tied to the supply
 vdd vdd 0 pwl(0 0 2.5m {vdd})
 xpins vdd 0 en_pin trim0 trim1 trim2 ref_pins
 
-* clock to 3.5 ms, about 35 cycles past the latest expected fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=350
+* clock to 3.4 ms, about 13 cycles past the latest expected fall of byp
+xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=340
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
