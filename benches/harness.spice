@@ -24,16 +24,15 @@ xt1 vss trim1 vss pin_drive
 xt0 vss trim0 vss pin_drive
 .ends ref_pins
 
-.subckt seq_drive vdd vss en_pin pgood byp clk_req cycles=1e6
-* 100 khz bench clock from time 0 for a fixed count of cycles, 30 ns edges
-* after its last pulse the source makes no more breakpoints, so the rest of the run takes long
-* steps. with no count given the clock runs to the end of the run.
-* the bridge reads the source directly. a pin capacitor on this node made the solver follow
-* every clock edge with its truncation error and doubled the run time.
-vclk clk_pin vss pulse(0 {vdd} 2.485u 30n 30n 4.97u 10u {cycles})
+.subckt seq_drive vdd vss en_pin pgood byp clk_req
+* 100 khz bench clock, digital. the breakpoints of an analog clock source set the solver's
+* steps at every edge and took most of the run time of the start-up benches.
+vcntl cntl vss 0
+aosc cntl clk_d bench_clock
+.model bench_clock d_osc cntl_array=[-1 1] freq_array=[100k 100k] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n
 
 * sequencer rtl, inputs in declaration order (clk, en, pgood), outputs (byp, clk_req)
-abridge_in [clk_pin en_pin pgood] [clk_d en_d pgood_d] seq_in
+abridge_in [en_pin pgood] [en_d pgood_d] seq_in
 aseq [clk_gated en_d pgood_d] [byp_d clk_req_d] seq_rtl
 abridge_out [byp_d clk_req_d] [byp_dac clk_req] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n

@@ -19,8 +19,7 @@ rtrim2 vdd trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-* clock to 2.7 ms, about 15 cycles past the latest expected second fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=270
+xseq vdd 0 en_pin pgood byp clk_req seq_drive
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
@@ -28,17 +27,18 @@ xload vout 0 gate_load
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) v(clk_req) v(xdut.x) v(xdut.xref.vref_y) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 100n 4.97m 0 2u
+tran 1u 4m 0 10u
 let vout = v(vout)
 let vbg = v(xdut.xref.vbg)
 let i_bias = @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt vout vbg i_bias
 
-* second fall of byp, times from the return of the supply
-meas tran t_byp when v(byp)=0.8 fall=2
+* fall of byp after the dip, times from the return of the supply
+* byp follows a deep dip down with the buffer's supply, so the fall is taken after the return
+meas tran t_byp when v(byp)=0.8 fall=1 td=1.47m
 let byp_fall_ms = (t_byp - 1.47m)*1e3
 echo "byp_fall_ms = $&byp_fall_ms"
-meas tran vout_end_v find v(vout) at=4.97m
+meas tran vout_end_v find v(vout) at=4m
 
 * conveyor x against vref_y 1 us before byp falls
 let t_held = t_byp - 1u

@@ -8,8 +8,7 @@ dolquietref start-up with en tied to the supply
 vdd vdd 0 pwl(0 0 10u {vdd})
 xpins vdd 0 en_pin trim0 trim1 trim2 ref_pins
 
-* clock to 1.35 ms, about 15 cycles past the latest expected fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=135
+xseq vdd 0 en_pin pgood byp clk_req seq_drive
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
@@ -17,7 +16,7 @@ xload vout 0 gate_load
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) v(clk_req) v(xdut.x) v(xdut.xref.vref_y) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 100n 3.5m 0 2u
+tran 1u 3.5m 0 10u
 let vout = v(vout)
 let vbg = v(xdut.xref.vbg)
 let i_bias = @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]

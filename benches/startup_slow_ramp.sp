@@ -8,8 +8,7 @@ dolquietref start-up on a 2.5 ms supply ramp, en tied to the supply
 vdd vdd 0 pwl(0 0 2.5m {vdd})
 xpins vdd 0 en_pin trim0 trim1 trim2 ref_pins
 
-* clock to 3.4 ms, about 13 cycles past the latest expected fall of byp
-xseq vdd 0 en_pin pgood byp clk_req seq_drive cycles=340
+xseq vdd 0 en_pin pgood byp clk_req seq_drive
 xdut vdd 0 en_pin byp trim0 trim1 trim2 vout pgood dolquietref
 xload vout 0 gate_load
 
@@ -17,7 +16,7 @@ xload vout 0 gate_load
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vout) v(xdut.xref.vbg) v(byp) v(pgood) v(xdut.top) v(clk_req) v(xdut.x) v(xdut.xref.vref_y) @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-tran 100n 5.5m 0 2u
+tran 1u 4.5m 0 10u
 let vout = v(vout)
 let vbg = v(xdut.xref.vbg)
 let i_bias = @m.xdut.xref.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -28,7 +27,7 @@ wrdata startup.txt supply vout vbg i_bias
 meas tran t_byp when v(byp)=0.8 fall=1
 let byp_fall_ms = t_byp*1e3
 echo "byp_fall_ms = $&byp_fall_ms"
-meas tran vout_end_v find v(vout) at=5.5m
+meas tran vout_end_v find v(vout) at=4.5m
 
 * conveyor x against vref_y 1 us before byp falls
 let t_held = t_byp - 1u

@@ -76,10 +76,10 @@ xlowp low cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xlown low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlowoff low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* supply good, rising in 15 to 45 us and falling at once
-* the node holds its charge through a dip, and when the supply falls faster than the
-* comparator acts it follows vdd down through xokp and xoksrc, so on a fast return it
-* starts near the dipped level and the detector acts first.
+* supply good, rising in tens of microseconds and falling at once
+* the node keeps its charge through a dip. after a fall faster than the comparator it sits
+* only about 0.2 v above the dipped supply, and on a fast return it charges slowly enough
+* for the detector to act first.
 xoksrc oksrc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokp ok low oksrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokn ok low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

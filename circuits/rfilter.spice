@@ -27,11 +27,12 @@ xmpart iout byp iout_mult vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * conveyor x held near vref_y while the bypass is closed
 * a bare switch would leave the x loop holding x - vref_y at its own offset across a few
 * kohm, and the class a x stage sources only about 130 na at slow_cold. the conveyor's
-* offset is 7 to 10 mv without mismatch, and 0.66 mohm draws about 15 na of it. the current
-* that the hold draws unbalances z while byp is high, and at 0.2 mohm the chain's recovery
-* moved vout by 1.6 mv when byp fell. x returns from the start-up edge with 70 us.
+* offset is 7 to 10 mv without mismatch, so 0.66 mohm draws about 15 na, and even 40 mv
+* would stay under half of what the stage sources. the current that the hold draws
+* unbalances z while byp is high, and at 0.22 mohm the chain's recovery moved vout by 1.6 mv
+* when byp fell. x returns from the start-up edge with about 70 us.
 xrhold x hold vss sky130_fd_pr__res_high_po_0p35 l=600
-* lvt, so that it holds from about 1.2 v of a slow supply ramp. off, about 8 pa at x at
+* lvt, for gate drive with x near 0.7 v on a slow ramp. off, about 8 pa at x at
 * 125 c with 10 mv across, or 12 uv at vout after the chain's 20 and 80 kohm. when byp
 * falls it puts under 4 fc into x, about 40 uv across the base capacitor.
 xmhold hold byp vref_y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
