@@ -8,7 +8,7 @@ xbias vdd 0 en ib_mult vref_y bias kick byp biasgen
 xstart vdd 0 en top bias drive kick pgood bgr_startup
 xamp vdd 0 bias inp_amp inn top drive bgr_opamp
 xcore vbg 0 trim0 trim1 trim2 top inp inn bgr_core
-xfilt vdd 0 vbg vout byp vout vout rfilter
+xfilt vdd 0 vbg vout byp vout vout vout vout rfilter
 xload vout 0 gate_load
 
 * probes, offset in series with the op-amp's positive input, a current into vbg

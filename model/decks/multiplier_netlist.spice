@@ -13,7 +13,7 @@ xbias vdd 0 en ib_mult vref_bias bias kick byp biasgen
 vlevel level 0 dc {vout_level} ac 0
 vsense level sense dc 0
 rsense sense vout 1 noisy=0
-xfilt vdd 0 vout vout byp iout_mult vout rfilter
+xfilt vdd 0 vout vout byp iout_mult vout x vref_y rfilter
 xload vout 0 gate_load
 xdut vdd 0 vout iout_mult vref_y ib_mult x xf vout capmult
 
