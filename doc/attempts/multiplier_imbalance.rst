@@ -5,7 +5,7 @@ The design review found the untrimmed spread thin: the multiplier's imbalance, t
 vout − vbg over mismatch samples, was 4.5 to 5.2 mV on the schematic (4.7 to 5.8 mV with the
 multiplier extracted) against an aim of at most 3.5 mV at every locked corner. In three attempts
 it came to 1.9 to 2.0 mV on the schematic and 2.0 to 2.4 mV extracted, and the third attempt is
-kept. The brief's lever, source degeneration of the OTA1 and OTA2 load mirrors in res_high_po,
+kept. The first lever, source degeneration of the OTA1 and OTA2 load mirrors in res_high_po,
 is kept, but alone it left the imbalance at 3.0 to 3.5 mV (3.7 mV over 60 samples at fast_hot),
 because OTA3, OTA4 and the conveyor's X and Z sources carried as much as OTA1's mirror did.
 
@@ -78,7 +78,7 @@ leaves 3.5 mV, so no change to OTA1 and OTA2 alone can reach the aim with room t
 Attempts
 --------
 
-Attempt 1, the brief's lever. Each load and copy of ota_degenerated (OTA1 and the five OTA2)
+Attempt 1, the first lever. Each load and copy of ota_degenerated (OTA1 and the five OTA2)
 got a res_high_po_0p35 in its source, and the stack went from two 8/10 to two 16/5 in series:
 the same gate area, four times the aspect ratio, so that the lower source-gate voltage gives back
 the resistor's drop to the drain room of the pair. With 250 kΩ (l = 274) the imbalance was 3.67
