@@ -292,8 +292,8 @@ detector alone and the one built now.
      - minor
      - Not changed. The specification's ramp is 10 µs, on which pgood rises once at every locked
        corner. A supply condition with hysteresis (a divided vdd against vbg, tripping near
-       1.5 V) would remove the early rise. The case stays open in signoff/pending.
-     - startup_slow_ramp outside sign-off (make cases)
+       1.5 V) would remove the early rise. Mended later with DR41, by a supply condition on pgood.
+     - startup_slow_ramp in sign-off
    * - DR32
      - The bypass can open while X is still far from vref_y, and vout then dips. On a slow ramp
        X follows vout and recovers at 0.45 to 0.5 V/ms only once the supply is above about
@@ -307,8 +307,8 @@ detector alone and the one built now.
        2.5 ms ramp at slow_cold vout still dips 32 mV after the bypass opens. Holding X at vref_y
        with a switch while byp is high, as the vref_y filter is shorted, would restart the
        multiplier at rest, but X lies inside the drawn multiplier, so the switch changes the
-       layout. The slow-ramp case stays open in signoff/pending.
-     - startup at the four locked corners, startup_slow_ramp outside sign-off
+       layout. Mended later with DR41, by a hold of X in the filter block.
+     - startup at the four locked corners, startup_slow_ramp in sign-off
    * - DR33
      - The model's shift and spread multiplied the multiplier's current by R alone. The DC
        resistance at vout also holds the source resistance of vbg's divider tap, 90.8 kΩ in all
@@ -337,3 +337,116 @@ pgood at power-up (pgood started low in every ramp), in an in-range supply step 
 parting PMOS, in the series resistance of C_hf, or in the margins of the conveyor's sinks and the
 200 nA bias units. The start-up bench with its clock run to the end of the run did not finish
 within its limit at slow_cold, which the fixed count of clock cycles now prevents.
+
+Review of the built reference
+-----------------------------
+
+The reference as it stood with every locked row met at the four locked corners (the multiplier
+extracted, the model, the sequencer and the datasheet) was read against its netlists and figures,
+with a clean-clone CI run and runs of its own outside the project: mismatch at further corners,
+every short bench at six crossings, the eight trim codes, the noise of every device, supply
+rejection over frequency, and supply and enable sequences. Every crossing held. The plan's
+section beyond the binding rows was then read against the netlists by arithmetic, which added
+DR41, DR45 and DR48.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR35
+     - The datasheet gave the shift row (0.88 mV, without mismatch) as the step of vout when byp
+       falls. With 20 mismatch samples at fast_hot the step was 0.9 to 11.6 mV, above 3 mV in 8
+       samples, so an ADC that takes vout as ready 0.2 ms after byp falls is still about 5 mV off.
+     - serious
+     - The imbalance is cut (DR36). The README and the datasheet give the step with mismatch: over
+       20 samples at the four locked corners it is 0.04 to 10.0 mV, with 6 or 7 samples above
+       3 mV at each corner, and 0.11 to 9.99 mV at fast_hot against 0.40 to 10.77 mV before. It
+       decays with the filter's time constant, about 0.3 ms, so 10 mV is within 1 mV about 0.7 ms
+       after byp falls. The sample with the largest step at slow_cold settles 1.89 ms after en.
+     - make shift-samples (20 samples at the four locked corners), start-up on the sample with the
+       largest step at slow_cold
+   * - DR36
+     - The spread margin was thinner than the model said. Three seeds of 20 samples at fast_hot gave
+       σ/mean of 0.585 to 0.616%, 1.87% with the mean shift, against the model's 1.66% and the 2%
+       of the spread row, and the multiplier's term was 4.7 to 5.8 mV σ at vout against the
+       model's 4.4 mV. Most of it was OTA1's PMOS load mirror, about 2.1 nA σ at Z.
+     - serious
+     - OTA1's and OTA2's load mirrors are degenerated with 400 kΩ of res_high_po and widened,
+       OTA3's pair and loads, OTA4's loads and the conveyor's X and Z sources are drawn larger
+       (doc/attempts/multiplier_imbalance.rst, three attempts). The multiplier's term is 2.29 to
+       2.78 mV σ over 60 samples, from 3.58 to 4.14 mV, at the cost of 15 to 22 mV of the OTA1
+       pairs' drain room, about 0.5 mV more shift and 26% more area. The model's term is compared
+       with the transistors in doc/results.rst.
+     - spread_mc, make spread (60 samples at each locked corner), make model-samples
+   * - DR37
+     - The README compared the 292,975 µm² multiplier with about 1 mm² of plain MIM. A stack of
+       MOS gate under MIM holds about 9.9 fF/µm², so the 3.07 nF at vout at 1 kHz would take
+       about 310,000 µm², with no multiplier noise and no imbalance shift.
+     - moderate
+     - The README and the layout page compare with the passive stack. The multiplier's case rests
+       on the MIM's linearity, not on area, until C_hf shrinks.
+     - README, doc/layout.rst
+   * - DR38
+     - The specification takes .noise as valid because nothing is clocked after start-up, but the
+       pins required clk to run whenever en is high. A free 100 kHz clock at the edge of the noise
+       band was not simulated and not listed as a departure.
+     - moderate
+     - The sequencer gives clk_req = en & byp, so the clock is needed only while the bypass is
+       closed, and a supply dip raises byp and clk_req together. The benches pass their clock
+       through a latch-and-and clock gate on clk_req, and the pin tables say when the clock may
+       stop.
+     - logic bench and reset test (clk_req in every case, a gated-clock case), startup_dip
+       (clk_req rises twice)
+   * - DR39
+     - The 0.1 to 10 Hz noise is 84% the multiplier's flicker (OTA3 31%, OTA1 26%, OTA4 12%, the
+       CCII 10%, OTA2 5%), 14% the core op-amp's, and under 1% the pnp and resistors, while the
+       README and the open rows blamed the core's flicker. From 10 Hz to 100 kHz at fast_hot the
+       multiplier makes 84% of the power.
+     - moderate
+     - The statements are corrected. The same mirrors and sources set both noise rows, and the changes of DR36 took
+       the integrated noise at fast_hot from 56.7 to about 49.4 µV. The aim of 45 µV is still
+       missed at fast_hot and fast_hot_low.
+     - noise, model budget, make noise-devices (schematic)
+   * - DR40
+     - CI failed on a busy machine. A start-up bench took 2.7 minutes at slow_cold on a lightly
+       loaded machine and 4.6 to 4.8 minutes with half the cores busy, against its 10-minute limit,
+       and with about twice the cores in load all 16 start-up runs reached the limit.
+     - moderate
+     - The sequencer's bench clock is a digital oscillator, so no analog node follows its edges,
+       and the solver takes steps of up to 10 µs. Every start-up bench ran in 40 to 117 s on one
+       core at the four locked corners, against 200 s, a third of its limit.
+     - recorded run times (README), CI
+   * - DR41
+     - A switch that holds X at vref_y while byp is high turns the conveyor's sinks off, because
+       the X loop then holds X − Y at its own offset across the switch and the class A X stage
+       sources only about 130 nA at slow_cold.
+     - serious
+     - An lvt switch in series with 0.66 MΩ of res_high_po, in the filter block, holds X while byp
+       is high. The conveyor's own offset of 7 to 10 mV then draws about 15 nA, and X − vref_y
+       just before byp falls is 7.2 to 10.0 mV at the four locked corners (8.9 to 11.3 mV over
+       20 samples at slow_cold). Off, the switch leaks about 8 pA at 125 C, 12 µV at vout. pgood
+       also needs the supply above a res_high_po tap against top (1.43 V rising, 1.37 V
+       falling), so it rises once on a slow ramp (DR31). On the 2.5 ms ramp vout is within 1 mV
+       at most 0.06 ms after the supply reaches 1.62 V (DR32).
+     - startup_slow_ramp rows at the four locked corners, X − vref_y printed before byp falls in
+       every start-up bench
+   * - DR45
+     - clk_req following byp alone stays high while en is low, so a powered-down macro keeps
+       requesting the clock.
+     - moderate
+     - clk_req = en & byp.
+     - logic bench, reset test
+   * - DR48
+     - After a 50 µs dip to 0.5 V at slow_cold pgood followed the returning supply to about
+       1.40 V for about 0.6 µs with top at 0.75 V, before the start-up detector pulled it low.
+     - moderate
+     - pgood's output stage is a NOR of the detector and the supply condition, whose output is
+       lifted with the supply's return, and a 2 MΩ keeper holds pgood low through the dip. In
+       the dip to 0.5 V pgood's highest level while top is below 1.1 V is at most 0.15 V at the
+       four locked corners, against 1.51 V before at slow_cold.
+     - startup_dip (dip to 0.5 V, pgood's highest level while top is below 1.1 V)

@@ -9,7 +9,7 @@ constants in the script that follow circuits/capmult.spice and the files that it
 .. image:: capmult_layout.png
    :width: 60%
 
-The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit d07a84a). It
+The picture is drawn from the GDS by ``make layout-png`` (layout/capmult.py of commit 94a2f52). It
 shows the drawn layers, not a simulation.
 
 Floorplan
@@ -57,15 +57,19 @@ centre.
    * - Block
      - Common centroid
    * - OTA1, OTA2a to OTA2e
-     - input pair; load and copy stacks; the two source resistors, each in halves of 383 um
+     - input pair; load and copy stacks; the two source resistors of the pair, each in halves of
+       383 um; the load and copy source resistors in halves of 219 um, placed load, copy, copy,
+       load
    * - OTA3
-     - input pair; the four load and copy stacks about one centre; the sink mirror stacks
+     - input pair of 40/4 in halves; the four load and copy stacks about one centre; the sink
+       mirror stacks
    * - OTA4
-     - input pair of four units a side (ABBAABBA); diode loads and copies in halves; out+ and
+     - input pair of four units a side (ABBAABBA); diode loads and copies of 80/2 in halves of
+       four fingers; out+ and
        mirror cascodes; sink cascodes; sink mirror stacks
    * - CCII
      - input pair; loads; X and Z sink cascodes, sinks, degeneration resistors (halves of
-       547 um), source stacks and source cascodes
+       547 um), source stacks of four devices placed x z z x / z x x z, and source cascodes
 
 The two 24 by 24 um MIM bypass capacitors of the CCII sinks are one cell placed twice, side by side
 in the same row, and the layout tests check that they are adjacent. The tail units, the bias block,
@@ -136,9 +140,11 @@ From one ``signoff run signoff/capmult.toml`` on commit 8ed9399 (SIGNOFF PASS, 7
      - both caught by lvs
      - 28 s
 
-The area is 292,975 um2 (352 by 833 um). The fair comparison is a passive stack of nfet gate under
+The area is 369,562 um2 (433 by 853 um). It grew from 292,975 um2 with the degenerated load
+mirrors, because the rows of degenerated OTAs, two to a row, set the block's width
+(doc/attempts/multiplier_imbalance.rst). The fair comparison is a passive stack of nfet gate under
 cap_mim_m3_1, which holds about 9.9 fF/um2. The 3.07 nF that vout sees at 1 kHz (2.1 nF from the
-multiplier and 0.95 nF of C_hf) would take about 310,000 um2 as such a stack, 6% more than the
+multiplier and 0.95 nF of C_hf) would take about 310,000 um2 as such a stack, 16% less than the
 multiplier, with no multiplier noise and no imbalance shift. The multiplier's case therefore rests on
 the linearity of the MIM against a MOS gate, not on area, until C_hf shrinks.
 

@@ -79,8 +79,8 @@ From 10 Hz to 100 kHz at fast_hot the multiplier makes 84% of the power.
 The multiplier's own C_eq is 2.11 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
 negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
 The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It
-covers 292,975 um2. A passive stack of nfet gate under cap_mim_m3_1 (about 9.9 fF/um2) would hold
-the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 6% more, with no multiplier noise and no
+covers 369,562 um2. A passive stack of nfet gate under cap_mim_m3_1 (about 9.9 fF/um2) would hold
+the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 16% less, with no multiplier noise and no
 imbalance shift, so the multiplier's case rests on the MIM's linearity rather than on area until
 C_hf shrinks.
 Five planted faults are caught: the core op-amp's inputs swapped (vout), the op-amp's input pair at
@@ -104,8 +104,12 @@ In the multiplier the X and Z stages of the CCII are degenerated common-source s
 gate, driven through a follower, with 3 kohm of res_high_po in series with the base capacitor to damp
 the X terminal. Depletion gates and a 1.2 pF MIM bypass the degeneration of each sink. OTA1 and
 OTA2 are degenerated OTAs whose inputs sit on an internal level vcm, so that the noise of that level
-cancels along the chain. Every bias of the multiplier is a unit of 200 nA at tt, so that no branch
-falls under 100 nA at slow_cold under mismatch. OTA4 is single-ended, and its out+ collects both
+cancels along the chain. Their PMOS load mirrors carry 400 kohm of res_high_po in each source, so
+the mirrors' threshold mismatch reaches Z as a current 2.4 times smaller, and wider devices give the
+resistor's drop back to the input pair's drain room. OTA3's pair and loads, OTA4's loads and the
+conveyor's X and Z sources are drawn large for the same reason, because a current error at Z
+reaches vout multiplied by 20 and by R, 1.6 mV a nanoampere. Every bias of the multiplier is a unit
+of 200 nA at tt, so that no branch falls under 100 nA at slow_cold under mismatch. OTA4 is single-ended, and its out+ collects both
 halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
 sits at the Z node near 45 kHz, and 0.95 nF of nfet gate (C_hf) at vout keeps the multiplier loop's
 gain above that pole near 2, so the loop has more than 90 degrees of margin and the response from
@@ -113,11 +117,17 @@ vbg to vout falls without a rise. C_eq is about 2 nF at 1 kHz and falls to half 
 not hold to 100 kHz, because the X terminal is still about 6 kohm there. While the bypass is
 closed a PMOS in the filter block parts OTA4's out+ from vout, because the start-up edge of vout
 drives X out of the conveyor's range and the railed chain would otherwise load vbg through the
-bypass.
+bypass. In the same time an lvt switch in series with 0.66 Mohm of res_high_po holds X near vref_y.
+The conveyor then restarts near rest on any supply ramp, and the X loop still holds X against its
+own offset of 7 to 10 mV, because the resistor draws only about 15 nA of the 130 nA that the class A
+X stage sources at slow_cold. Off, the switch leaks about 8 pA at 125 C, 12 uV at vout.
 
 The start-up circuit gives a power-good, pgood, once the detector is released and the gate of the
 op-amp's second stage has held its working level for 7 to 30 µs, through a Schmitt trigger, and
-drops it at once when the op-amp rails. The sequencer is held in reset while en or pgood is low, so
+drops it at once when the op-amp rails. pgood also needs the supply condition: a comparator holds a
+res_high_po tap of vdd against top, which the tap reaches at 1.43 V of supply rising and leaves at
+1.37 V falling, and its output must have held for 15 to 45 µs. The output stage is a NOR of the
+two, so pgood rises once on a slow ramp and stays low while the supply returns from a dip. The sequencer is held in reset while en or pgood is low, so
 a power-up with en tied to the supply or high before it, and a dip of the supply, each start a
 fresh hold of 100 cycles once the core regulates.
 
@@ -141,12 +151,18 @@ specification's own words, and signoff/pending lists them while they stand.
 | OTA4 with cascoded differential outputs, as the specification names it, and a dummy load | single-ended, out+ collects both halves | a grounded capacitor needs one output, headroom above vout, and M as a device ratio |
 | CCII X stage class AB | class A sinks, sourcing limited to about 160 nA | headroom at the 0.6 to 0.9 V levels of X and Z |
 | vref_y filtered only | its filter is shorted while byp is high | vref_y settles before the bypass opens (doc/failures/vref-y-settling.rst) |
-| sequencer started by en | by en and pgood from the core | a power-up with en tied to the supply left the sequencer unknown, and a power-good from the bias alone comes up below the core's supply (the design review, DR22 and DR27; doc/failures/pgood-from-kick.rst) |
+| sequencer started by en | by en and pgood from the core and the supply condition | a power-up with en tied to the supply left the sequencer unknown, and a power-good from the bias alone comes up below the core's supply (the design review, DR22 and DR27; doc/failures/pgood-from-kick.rst) |
 
 The first cut's changes were reviewed (doc/design_review.rst, DR14 to DR29), and so were the later
-revisions of the multiplier, the power-good and the model (DR30 to DR34). Two of those cases are
-not mended and stay in signoff/pending: on a slow supply ramp at slow_cold pgood can rise early
-(DR31), and the bypass can open while X is still recovering (DR32).
+revisions of the multiplier, the power-good and the model (DR30 to DR34), and the reference as
+built (DR35 to DR41, DR45 and DR48). The early pgood on a slow ramp (DR31) and the bypass opening
+while X recovers (DR32) are mended by the supply condition and the X hold, and the 2.5 ms ramp is
+now a start-up bench of the sign-off with rows of the project's own.
+
+The sequencer's clock in the start-up benches is an XSPICE digital oscillator gated by clk_req
+through a latch and an AND gate, not a source through a pin impedance. The clock drives only the
+sequencer's RTL in d_cosim and no analog block, and the breakpoints of an analog clock source at
+every edge took most of the benches' run time (doc/failures/startup-clock-pin-load.rst).
 
 ## Pins
 
