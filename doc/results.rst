@@ -584,3 +584,58 @@ benches other than startup have not been run at the crossings since commit 6c6a1
 variants (en tied to the supply, en before the supply, the dip) not at all there. The recorded
 cases of ``make cases`` and ``make reenable`` other than the slow ramp predate the power-good. The
 supply current with en low was not simulated. The model runs at the four locked corners only.
+
+Mismatch records of the revised multiplier
+------------------------------------------
+
+Runs outside sign-off on commit 94a2f52 with the multiplier extracted, each with 20 samples a
+seed (``make spread``, ``make shift-samples``, ``make model-samples``). The multiplier's term is
+the σ of vout − vbg. Before the revision (commit b1cfe56, the same runs) it was 3.77, 3.58, 4.12
+and 4.14 mV at tt, slow_cold, fast_hot and fast_hot_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (60 samples, seeds 10001 to 30020)
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+   * - σ/mean of vout (%)
+     - 0.409
+     - 0.399
+     - 0.443
+     - 0.441
+   * - 3σ plus mean shift (%, spread row at most 2)
+     - 1.30
+     - 1.26
+     - 1.42
+     - 1.41
+   * - multiplier term, σ of vout − vbg (mV, aim 3.5)
+     - 2.46
+     - 2.29
+     - 2.78
+     - 2.75
+   * - bypass step, 20 samples, min to max (mV)
+     - 0.04 to 8.49
+     - 0.25 to 7.49
+     - 0.11 to 9.99
+     - 0.05 to 9.77
+   * - samples of the step above 3 mV
+     - 6
+     - 6
+     - 7
+     - 7
+
+The model's multiplier term at tt, over 120 seeds of the multiplier alone, is 2.83 mV of vout − vbg
+(its current times R), against 2.62 mV over 120 samples of the reference (seeds 10001 to 60020),
+8% apart. Over 60 seeds it was 24% apart, which the further seeds showed to be the sampling error
+of a 60-sample σ, so the model was not changed. The other corners were compared on 60 samples only.
+Start-up with 20 samples at slow_cold (benches/outside/mismatch.toml) settles in 0.35 to 1.89 ms,
+the slowest being the sample with the largest step, and X − vref_y before byp falls is 8.9 to
+11.3 mV.
+
+The noise by device (``make noise-devices``, schematic, before the revision of the multiplier)
+gave 84% of the power from 10 Hz to 100 kHz at fast_hot and 85% from 0.1 to 10 Hz at tt to the
+multiplier, led by OTA3 and OTA1, with the core's op-amp at 13 to 14%. It was not run again on
+the revised multiplier.
