@@ -83,6 +83,9 @@ covers 369,562 um2. A passive stack of nfet gate under cap_mim_m3_1 (about 9.9 f
 the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 16% less, with no multiplier noise and no
 imbalance shift, so the multiplier's case rests on the MIM's linearity rather than on area until
 C_hf shrinks.
+With mismatch the output step when byp falls is 0.04 to 10.0 mV over 20 samples at each locked
+corner, above 3 mV in 6 or 7 of them, and a 10 mV step is within 1 mV about 0.7 ms after byp falls
+(`make shift-samples` on commit 94a2f52, multiplier extracted; doc/results.rst).
 Five planted faults are caught: the core op-amp's inputs swapped (vout), the op-amp's input pair at
 a tenth of its area (spread, through the model), the hold counter one cycle short (logic_failures),
 a pair half drawn on the wrong input in the layout (LVS) and OTA4's inputs swapped in the schematic
@@ -109,8 +112,8 @@ the mirrors' threshold mismatch reaches Z as a current 2.4 times smaller, and wi
 resistor's drop back to the input pair's drain room. OTA3's pair and loads, OTA4's loads and the
 conveyor's X and Z sources are drawn large for the same reason, because a current error at Z
 reaches vout multiplied by 20 and by R, 1.6 mV a nanoampere. Every bias of the multiplier is a unit
-of 200 nA at tt, so that no branch falls under 100 nA at slow_cold under mismatch. OTA4 is single-ended, and its out+ collects both
-halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
+of 200 nA at tt, so that no branch falls under 100 nA at slow_cold under mismatch. OTA4 is
+single-ended, and its out+ collects both halves through mirrors, so M = 4 with a tail four times that of OTA3. The dominant pole of the chain
 sits at the Z node near 45 kHz, and 0.95 nF of nfet gate (C_hf) at vout keeps the multiplier loop's
 gain above that pole near 2, so the loop has more than 90 degrees of margin and the response from
 vbg to vout falls without a rise. C_eq is about 2 nF at 1 kHz and falls to half near 30 kHz. It does
@@ -127,8 +130,8 @@ op-amp's second stage has held its working level for 7 to 30 µs, through a Schm
 drops it at once when the op-amp rails. pgood also needs the supply condition: a comparator holds a
 res_high_po tap of vdd against top, which the tap reaches at 1.43 V of supply rising and leaves at
 1.37 V falling, and its output must have held for 15 to 45 µs. The output stage is a NOR of the
-two, so pgood rises once on a slow ramp and stays low while the supply returns from a dip. The sequencer is held in reset while en or pgood is low, so
-a power-up with en tied to the supply or high before it, and a dip of the supply, each start a
+two, so pgood rises once on a slow ramp and stays low while the supply returns from a dip. The
+sequencer is held in reset while en or pgood is low, so a power-up with en tied to the supply or high before it, and a dip of the supply, each start a
 fresh hold of 100 cycles once the core regulates.
 
 The noise and error model (model/) adds the blocks' contributions at vout from block runs at each
