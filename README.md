@@ -212,7 +212,9 @@ Python 3 with NumPy, gdstk and matplotlib, with the SKY130 kit under `$PDK_ROOT`
 `signoff run` on signoff/capmult.toml (the drawn multiplier alone: DRC, LVS, extraction and its
 C_eq row), signoff/margins.toml (branch currents and device margins on the schematic) and
 signoff/dolquietref.toml (every row of the specification, multiplier extracted), in that order.
-On a clean clone on 8 cores `.ci/run` took 1266 s on commit 30a98ac and 1158 s on commit 388900f, within the 30 minutes that CI aims at. Its last line is the verdict of `signoff run`
+On a clean clone on 8 cores `.ci/run` took 905 s on commit 86884ce, within the 30 minutes that CI
+aims at, and ended SIGNOFF PASS on the multiplier and the margins and SIGNOFF OPEN on the reference
+(58 of 59 rows met, ceq_ratio open). The results table above is still from commit 30a98ac. Its last line is the verdict of `signoff run`
 on the reference. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open rows in signoff/pending, which `make check` prints first.
 
