@@ -18,6 +18,8 @@ op
 echo "vout_v = $&v(vout)"
 echo "vbg_v = $&v(xdut.xref.vbg)"
 echo "byp_v = $&v(byp)"
+let pgood_frac = v(pgood)/v(vdd)
+echo "pgood_frac = $&pgood_frac"
 let idd_op_ua = -i(vdd)*1e6
 echo "idd_op_ua = $&idd_op_ua"
 .endc
