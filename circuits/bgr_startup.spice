@@ -70,10 +70,12 @@ xcload1 cmirror cmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0
 xcload2 cmp cmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low, high while the supply is below the threshold or en is low
-* lvt, so that it still outruns xlown near 1.2 v of supply, where cmp sits only 0.6 v below
-* vdd and a standard pfet gave a false supply good on a slow ramp at slow_cold
+* xlowp is lvt, because a standard pfet lost to xlown on a slow ramp at slow_cold and gave a
+* false supply good. with cmp at vdd it still leaks 17 to 34 na at 125 c under mismatch, so
+* xlown sinks six comparator units, 150 to 190 na there. a longer xlowp leaks less but lifts
+* low too late when the supply falls in 1 us, and pgood then stays up through the dip.
 xlowp low cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlown low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlown low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
 xlowoff low en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply good, rising in tens of microseconds and falling at once

@@ -450,3 +450,22 @@ DR41, DR45 and DR48.
        the dip to 0.5 V pgood's highest level while top is below 1.1 V is at most 0.15 V at the
        four locked corners, against 1.51 V before at slow_cold.
      - startup_dip (dip to 0.5 V, pgood's highest level while top is below 1.1 V)
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR54
+     - At fast_hot and fast_hot_low the supply condition's lvt pull-up leaked as much as its sink,
+       so pgood stayed low and the bypass never opened in 1 of 30 mismatch samples.
+     - serious
+     - The sink is six comparator units.
+     - pgood_mc
