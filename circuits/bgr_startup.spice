@@ -11,7 +11,7 @@ xkbias bias kick release vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.14
 xkdrive drive kick release vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgate release en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power down, second stage held on so that top sits at 0 V
+* core stopped while en is low, second stage held on so that top sits at 0 V
 xoff drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-good

@@ -53,7 +53,7 @@ def read_values(folder):
         for record in csv.DictReader(stream):
             try:
                 corner = record["where"].split(",")[0].split()[0]
-                values.setdefault(record["row"], {})[corner] = float(record["value"])
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
             except (KeyError, IndexError, TypeError, ValueError, AttributeError):
                 raise DatasheetError(f"{path}: unparsed record {record}") from None
     return values
@@ -64,6 +64,8 @@ def number(value):
         return ""
     if value == 0:
         return "0"
+    if abs(value) < 1e-3:
+        return f"{value:.2e}"
     digits = max(3 - int(math.floor(math.log10(abs(value)))) - 1, 0)
     return f"{value:.{min(digits, 4)}f}"
 
@@ -97,13 +99,15 @@ def table(rows, values, run):
     ]
     for row in rows:
         measured = values.get(row["name"], {})
-        figures = [measured[corner] for corner in CORNERS if corner in measured]
+        figures = [value for corner in CORNERS for value in measured.get(corner, [])]
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, "transistors, multiplier extracted")
         if row.get("stretch"):
             source += ", stretch"
         if figures:
-            low, typical, high = min(figures), measured.get("tt"), max(figures)
+            # samples and conditions give a corner several figures, and then no typical one
+            at_tt = measured.get("tt", [])
+            low, typical, high = min(figures), at_tt[0] if len(at_tt) == 1 else None, max(figures)
             if low < row.get("min", -math.inf) or high > row.get("max", math.inf):
                 source += ", missed"
         else:

@@ -436,7 +436,7 @@ DR41, DR45 and DR48.
      - startup_slow_ramp rows at the four locked corners, X − vref_y printed before byp falls in
        every start-up bench
    * - DR45
-     - clk_req following byp alone stays high while en is low, so a powered-down macro keeps
+     - clk_req following byp alone stays high while en is low, so a macro with en low keeps
        requesting the clock.
      - moderate
      - clk_req = en & byp.

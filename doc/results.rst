@@ -1,23 +1,23 @@
 Results
 =======
 
-The figures of the sign-off corners come from the reference with its multiplier simulated from
-the extracted layout (capmult, extracted by Magic with capacitance only, from the GDS that
-``make layout`` draws) and every other block from its schematic, that is its transistor netlist
-with junction areas and estimated wire loads. The sign-off labels these rows "schematic", because
-most blocks are schematics. Branch currents and device margins, and the runs outside sign-off,
-come from the schematic of every block, multiplier included, because the extraction renames the
-multiplier's devices. The sign-off figures are on the circuits of commit 30a98ac, and the runs outside
-sign-off on the commit that each names.
+The figures of the sign-off corners come from the reference with its multiplier simulated from the
+extracted layout (capmult, extracted by Magic with capacitance only, from the GDS that ``make
+layout`` draws) and every other block from its schematic, that is its transistor netlist with
+junction areas and estimated wire loads. The sign-off labels these rows "schematic", because most
+blocks are schematics. Branch currents and device margins, and the runs outside sign-off, come from
+the schematic of every block, multiplier included, because the extraction renames the multiplier's
+devices. The sign-off figures are on the circuits of commit bb91802, and the runs outside sign-off
+on the commit that each names.
 
 Sign-off corners
 ----------------
 
-From the ``signoff run signoff/dolquietref.toml`` of ``.ci/run`` on a clean clone of commit 30a98ac,
-which ended SIGNOFF OPEN after 1014 s of benches on 8 cores. Its one open row is ceq_ratio. The
-operating-point benches
-drive byp low through the kit buffer and printed the bypass level that they simulated (a few nV to
-1.4 µV at every corner, and vdd in the bypass runs of loop_core and shift).
+From the ``signoff run signoff/dolquietref.toml`` of ``.ci/run`` on a clean clone of commit bb91802
+on 2026-12-25, which ended SIGNOFF OPEN after 573 s of benches and 272 s of planted faults on
+8 cores. Its one open row is ceq_ratio. The operating-point benches drive byp low through the kit
+buffer and printed the bypass level that they simulated (a few nV to 1.4 µV at every corner, and
+vdd in the bypass runs of loop_core and shift).
 
 .. list-table::
    :header-rows: 1
@@ -28,119 +28,126 @@ drive byp low through the kit buffer and printed the bypass level that they simu
      - fast_hot
      - fast_hot_low
    * - vout_v (dc)
-     - 1.20331 V
-     - 1.19745 V
-     - 1.19880 V
-     - 1.19864 V
+     - 1.20362 V
+     - 1.19763 V
+     - 1.19930 V
+     - 1.19905 V
    * - vbg_v (dc)
-     - 1.20279 V
-     - 1.19705 V
-     - 1.19805 V
-     - 1.19786 V
+     - 1.20282 V
+     - 1.19708 V
+     - 1.19811 V
+     - 1.19791 V
    * - vn_int_uv, 10 Hz to 100 kHz (noise)
-     - 48.2 µV
-     - 42.1 µV
-     - 56.7 µV
-     - 56.5 µV
+     - 42.6 µV
+     - 37.7 µV
+     - 49.4 µV
+     - 49.0 µV
    * - vn_10k_nv (noise)
-     - 70.5 nV/√Hz
-     - 60.7 nV/√Hz
-     - 86.1 nV/√Hz
-     - 86.5 nV/√Hz
+     - 68.0 nV/√Hz
+     - 58.6 nV/√Hz
+     - 82.2 nV/√Hz
+     - 82.5 nV/√Hz
    * - shift_mv (shift)
-     - 0.60
-     - 0.45
-     - 0.85
-     - 0.88
+     - 0.91
+     - 0.63
+     - 1.35
+     - 1.30
    * - tc_ppm at 1.8 V (tc)
-     - 36.6
-     - 34.7
-     - 39.5
-     - 39.5
+     - 37.1
+     - 35.3
+     - 39.9
+     - 39.9
    * - psr_10k_db, at vout (psr)
-     - 57.4 dB
-     - 45.7 dB
-     - 58.8 dB
-     - 49.8 dB
+     - 58.2 dB
+     - 48.7 dB
+     - 59.5 dB
+     - 50.0 dB
    * - psr_vbg_10k_db, at vbg (psr)
-     - 62.1 dB
+     - 61.9 dB
      - 46.0 dB
-     - 63.5 dB
-     - 62.7 dB
+     - 63.4 dB
+     - 62.6 dB
    * - idd_ua, filter active, settled (idd)
-     - 32.6 µA
+     - 35.0 µA
      - not run
      - not run
      - not run
    * - idd_op_ua, operating point (dc)
-     - 32.6 µA
-     - 22.7 µA
-     - 48.7 µA
-     - 47.2 µA
+     - 35.0 µA
+     - 24.7 µA
+     - 51.6 µA
+     - 49.5 µA
    * - pm_filter_deg / pm_bypass_deg (loop_core)
      - 59.0 / 66.4
      - 64.8 / 71.8
      - 51.0 / 59.2
      - 51.9 / 60.3
    * - pm_deg, CCII loop (loop_ccii)
-     - 80.9 at 340 kHz
-     - 81.9 at 97 kHz
-     - 60.1 at 545 kHz
-     - 75.6 at 454 kHz
+     - 83.6 at 334 kHz
+     - 85.1 at 111 kHz
+     - 59.9 at 553 kHz
+     - 75.7 at 459 kHz
    * - pm_mult_deg (loop_mult)
-     - 92.1 at 52 kHz
-     - 87.3 at 42 kHz
-     - 101.4 at 56 kHz
-     - 101.0 at 52 kHz
+     - 93.2 at 50 kHz
+     - 87.0 at 43 kHz
+     - 102.8 at 53 kHz
+     - 103.0 at 50 kHz
    * - peaking_db / rise_db (filter)
-     - 0 / 0.09
-     - 0 / 0.24
+     - 0 / 0.07
+     - 0 / 0.34
      - 0 / 0
      - 0 / 0
    * - ceq_1k_nf / ceq_100k_nf (filter)
-     - 2.115 / −0.308
-     - 2.341 / −0.290
-     - 1.903 / −0.220
-     - 1.953 / −0.245
+     - 2.076 / −0.306
+     - 2.289 / −0.308
+     - 1.869 / −0.220
+     - 1.894 / −0.243
    * - ceq_ratio (filter)
-     - −0.146
-     - −0.124
-     - −0.115
-     - −0.125
+     - −0.147
+     - −0.135
+     - −0.118
+     - −0.128
    * - settle_ms / core_ms / bias_ms (startup)
-     - 0.767 / 0.111 / 0.0073
-     - 1.147 / 0.154 / 0.0053
-     - 0.534 / 0.083 / 0.0068
-     - 0.604 / 0.085 / 0.0061
+     - 0.293 / 0.119 / 0.0074
+     - 0.349 / 0.164 / 0.0053
+     - 1.071 / 0.090 / 0.0069
+     - 1.071 / 0.092 / 0.0061
    * - pgood_ms / byp_fall_ms after en (startup)
-     - 0.098 / 1.113
-     - 0.159 / 1.173
-     - 0.054 / 1.073
-     - 0.056 / 1.073
+     - 0.099 / 1.110
+     - 0.163 / 1.180
+     - 0.055 / 1.070
+     - 0.057 / 1.070
    * - byp_cycles, pgood rise to byp fall (startup)
+     - 101.12
+     - 101.72
      - 101.49
      - 101.34
-     - 101.83
-     - 101.68
    * - spread_mc, sigma/mean of 20 samples (dc)
-     - 0.00539
-     - 0.00517
-     - 0.00586
-     - 0.00585
+     - 0.00381
+     - 0.00361
+     - 0.00427
+     - 0.00425
+   * - pgood_frac, pgood over the supply (dc)
+     - 0.977
+     - 0.973
+     - 0.979
+     - 0.972
+   * - pgood_mc, least pgood_frac of 30 samples (dc)
+     - not run
+     - not run
+     - 0.979
+     - 0.972
 
 The supply current row holds at tt alone. spread_mc stays under 0.00667 at every corner, and the
-row vout holds in every sample. The power-good added devices to bgr_startup, which changes the
-order of the mismatch draws, so the 20 samples are not those of the earlier runs (0.0036 to 0.0039
-there). ``signoff run signoff/margins.toml`` (SIGNOFF PASS, schematic)
-holds the smallest multiplier branch at 100 nA or more in each of 20 mismatch samples at
-slow_cold: the lowest is 114.5 nA and the highest 150.3 nA.
+row vout holds in every sample. pgood_mc holds pgood above 0.9 of the supply in every one of 30
+mismatch samples at fast_hot and fast_hot_low. In the same CI run ``signoff run
+signoff/margins.toml`` (SIGNOFF PASS, schematic) holds the smallest multiplier branch at 100 nA or
+more in each of 20 mismatch samples at slow_cold: the lowest is 109.3 nA and the highest 145.0 nA.
 
-Extraction changes little. On the schematic of the same commit, noise is 48.4 µV and
-71.0 nV/√Hz at tt, pm_ccii 71.2° and pm_mult 95.9° at tt, and ceq_1k_nf 2.01 nF. The multiplier's
-own configuration, ``signoff run signoff/capmult.toml``, passed DRC, LVS (308 devices and 9 ports),
-extraction and its C_eq row (2.117 nF at tt, 2.344 nF at slow_cold, 1.905 nF at fast_hot on the
-extracted layout, window 1.6 to 2.8 nF) with SIGNOFF PASS, and both of its faults were caught by
-LVS. The layout is described in the layout document.
+The multiplier's own configuration, ``signoff run signoff/capmult.toml`` in the same CI run, passed
+DRC, LVS (324 devices and 9 ports), extraction and its C_eq row (2.078 nF at tt, 2.292 nF at
+slow_cold, 1.872 nF at fast_hot on the extracted layout, window 1.6 to 2.8 nF) with SIGNOFF PASS,
+and both of its faults were caught by LVS. The layout is described in the layout document.
 
 The noise figures leave out one known source. The 16 Mohm res_xhigh_po of the vref_y filter in
 biasgen makes no thermal noise in ngspice. Its share was computed from the schematic
@@ -153,17 +160,17 @@ fast_hot from 10 Hz to 100 kHz. Added in quadrature it raises the noise figures 
 
 The multiplier's own C_eq falls above its chain pole near 45 kHz and is negative at 100 kHz, so
 ceq_ratio is missed at every corner (the attempts on the chain bandwidth). The response from vbg to
-vout still falls without a rise of more than 0.24 dB.
+vout still falls without a rise of more than 0.34 dB.
 
 Start-up variants and the sequencer
 -----------------------------------
 
-The same sign-off run holds three variants of start-up at every locked corner, with the sequencer
-acting through d_cosim and a free-running 100 kHz bench clock that stops a fixed count of cycles
-after the latest expected fall of byp. settle_ms is timed from the start of the supply ramp for the
-two en variants and from the return of the supply in the dip, to vout within 1 mV of its final
-value. byp_cycles is the time from the last rise of pgood to the next fall of byp, in clock cycles,
-both at the sequencer's input threshold.
+The same sign-off run holds four variants of start-up at every locked corner, with the sequencer
+acting through d_cosim and a digital 100 kHz bench clock gated by clk_req. settle_ms is timed from
+the start of the supply ramp for the two en variants, from the return of the supply in the dip and
+from the supply reaching 1.62 V on the 2.5 ms ramp, to vout within 1 mV of its final value.
+byp_cycles is the time from the last rise of pgood to the next fall of byp, in clock cycles, both at
+the sequencer's input threshold.
 
 .. list-table::
    :header-rows: 1
@@ -174,72 +181,79 @@ both at the sequencer's input threshold.
      - fast_hot
      - fast_hot_low
    * - settle_ms, en tied to the supply (startup_en_supply)
-     - 0.776
-     - 1.155
-     - 0.542
-     - 0.611
+     - 0.302
+     - 0.358
+     - 1.081
+     - 1.081
    * - settle_ms, en high 20 µs before the supply (startup_en_early)
-     - 0.776
-     - 1.155
-     - 0.542
-     - 0.611
-   * - settle_ms, 50 µs dip to 1.0 V after byp fell (startup_dip)
-     - 0.130
-     - 0.163
-     - 0.134
-     - 0.146
-   * - byp_cycles, en_supply / en_early / dip
-     - 101.64 / 101.67 / 101.82
-     - 101.41 / 101.37 / 101.13
-     - 101.08 / 101.13 / 101.53
-     - 101.86 / 101.86 / 101.47
+     - 0.302
+     - 0.358
+     - 1.081
+     - 1.081
+   * - settle_ms, 50 µs dip to 1.0 V / 0.5 V after byp fell (startup_dip)
+     - 0.144 / 0.205
+     - 0.147 / 0.227
+     - 1.031 / 1.051
+     - 1.030 / 1.050
+   * - byp_cycles, en_supply / en_early
+     - 101.15 / 101.19
+     - 101.82 / 101.92
+     - 101.78 / 101.77
+     - 101.56 / 101.52
+   * - byp_cycles, dip to 1.0 V / 0.5 V
+     - 101.59 / 101.44
+     - 101.05 / 101.52
+     - 101.80 / 101.34
+     - 101.87 / 101.25
+   * - pgood_core_down_v, dip to 0.5 V (startup_dip)
+     - 0.044 V
+     - 0.005 V
+     - 0.0002 V
+     - 0.0001 V
 
-pgood rose once in every start-up and never fell, with top within 1.2 mV of its final value
-(1.2351 to 1.2410 V). In the dip it fell once and rose once. The byp_cycles rows hold the hold at
-101 to 102.1 cycles, because byp falls on the 102nd rising clock edge after the sequencer's reset
-is released.
+pgood rose once in every start-up and never fell, with top at 1.2349 to 1.2410 V at its rise. In the
+dip it fell once and rose once, and while top was below 1.1 V it stayed below 0.25 µV in the dip to
+1.0 V. The byp_cycles rows hold the hold at 101 to 102.1 cycles, because byp falls on the 102nd
+rising clock edge after the sequencer's reset is released.
 
-After byp falls, vout stays within 0.9 mV of its final value at every corner of the startup bench,
-which is the shift row's figure. While the bypass is still closed, vout steps by 1.6 mV at about
-0.77 ms at tt, and by less at the other corners, as the core's output settles. Its cause was not
-traced, and the step lies inside the bypass period that the startup row times.
+When byp falls in the startup bench, vout moves by the shift row's figure toward its final value,
+at most 1.30 mV at fast_hot, and then stays within that of its final value. At fast_hot and
+fast_hot_low that step is above 1 mV, so settle_ms there ends about 1 µs after the fall of byp.
 
-A 2.5 ms supply ramp with en tied to the supply (benches/outside/startup_slow_ramp.sp, ``make
-cases``, schematic, the circuits of commit 30a98ac) is outside sign-off.
+On a 2.5 ms supply ramp with en tied to the supply (startup_slow_ramp):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - pgood rises / falls
-     - Supply at the last pgood rise
+     - Supply at the pgood rise
      - byp_cycles
-     - settle_ms from the ramp start
+     - settle_ms from 1.62 V of supply
    * - tt
      - 1 / 0
-     - 1.307 V
-     - 101.72
-     - 2.80
+     - 1.454 V
+     - 101.05
+     - 0
    * - slow_cold
-     - 2 / 1
-     - 1.367 V
-     - 101.37
-     - 4.63
+     - 1 / 0
+     - 1.459 V
+     - 101.89
+     - 0.039
    * - fast_hot
      - 1 / 0
-     - 1.298 V
-     - 101.31
-     - 2.32
+     - 1.432 V
+     - 101.18
+     - 0.775
    * - fast_hot_low
      - 1 / 0
-     - 1.296 V
-     - 101.20
-     - 2.74
+     - 1.432 V
+     - 101.96
+     - 0.730
 
-At slow_cold the core held top near 1.2 V for about 30 µs at 1.27 V of supply and then lost it, so
-pgood rose and fell once before it rose for good (the design review, DR31). After the bypass opened
-there, vout dipped 32 mV while X recovered, which gives the 4.63 ms (DR32). No row of the
-specification applies to slow ramps.
+A settle_ms of 0 means that vout was already within 1 mV of its final value when the supply reached
+1.62 V. These are rows of the project's own, because no row of the specification applies to slow
+ramps.
 
 Noise and error model
 ---------------------
@@ -258,104 +272,105 @@ multiplier extracted.
      - fast_hot
      - fast_hot_low
    * - noise 10 Hz to 100 kHz, transistors / model without the body
-     - 48.21 / 48.28 µV
-     - 42.12 / 42.19 µV
-     - 56.64 / 56.70 µV
-     - 56.48 / 56.54 µV
+     - 42.58 / 42.59 µV
+     - 37.65 / 37.66 µV
+     - 49.34 / 49.34 µV
+     - 49.04 / 49.04 µV
    * - noise_error_db
-     - 0.0014
-     - 0.0014
      - 0.0027
-     - 0.0028
+     - 0.0037
+     - 0.0012
+     - 0.0006
    * - model budget, core and op-amp
-     - 20.1 µV
+     - 20.2 µV
      - 19.2 µV
      - 21.6 µV
-     - 21.5 µV
+     - 21.6 µV
    * - model budget, bias generator
      - 6.5 µV
      - 6.6 µV
      - 6.6 µV
-     - 6.8 µV
+     - 6.7 µV
    * - model budget, multiplier voltage noise at X
-     - 11.5 µV
-     - 9.4 µV
-     - 12.6 µV
-     - 12.3 µV
+     - 11.4 µV
+     - 9.9 µV
+     - 12.5 µV
+     - 12.1 µV
    * - model budget, multiplier current noise
-     - 41.8 µV
-     - 35.7 µV
-     - 50.4 µV
-     - 50.3 µV
+     - 35.1 µV
+     - 30.1 µV
+     - 42.0 µV
+     - 41.7 µV
    * - model budget, filter resistor
      - 1.1 µV
-     - 0.9 µV
+     - 1.0 µV
      - 1.3 µV
      - 1.3 µV
    * - model budget, vref_y filter body (silent in ngspice)
-     - 2.6 µV
-     - 2.3 µV
+     - 2.5 µV
+     - 2.2 µV
      - 2.9 µV
-     - 3.0 µV
+     - 2.9 µV
    * - noise_lf_uv, 0.1 to 10 Hz (model, stretch row)
-     - 33.1 µV
-     - 29.4 µV
-     - 38.2 µV
-     - 38.0 µV
+     - 26.0 µV
+     - 23.6 µV
+     - 29.2 µV
+     - 28.9 µV
    * - spread_pct, 3 sigma plus the mean shift (model)
-     - 1.48%
-     - 1.39%
-     - 1.66%
-     - 1.66%
+     - 1.19%
+     - 1.09%
+     - 1.42%
+     - 1.41%
    * - 3 sigma terms, op-amp / core ratios / multiplier
-     - 0.62 / 0.72 / 1.07%
-     - 0.62 / 0.58 / 1.05%
-     - 0.62 / 0.94 / 1.11%
-     - 0.62 / 0.94 / 1.11%
+     - 0.55 / 0.49 / 0.84%
+     - 0.56 / 0.39 / 0.78%
+     - 0.55 / 0.68 / 0.97%
+     - 0.55 / 0.68 / 0.96%
    * - offset gain of the core
      - 7.37
      - 7.32
      - 7.43
      - 7.42
    * - shift_mult_mv (model) / shift_mv (shift bench)
-     - 0.597 / 0.597
-     - 0.452 / 0.452
-     - 0.852 / 0.845
-     - 0.887 / 0.881
+     - 0.909 / 0.909
+     - 0.634 / 0.634
+     - 1.356 / 1.349
+     - 1.302 / 1.296
    * - DC resistance at vout, R plus the core's source
      - 90.8 kΩ
      - 97.6 kΩ
      - 84.7 kΩ
-     - 84.7 kΩ
+     - 84.8 kΩ
 
-The model agrees with the transistors to 0.003 dB, because the blocks are linear about one
-operating point and interact only through vbg and vout, which the Thevenin and Norton forms hold.
-The budget's totals are root sums of squares. The body of the vref_y filter is 16.0 Mohm at tt,
-18.4 at slow_cold and 13.6 at fast_hot in the model's runs, and it adds less than 0.1 µV to the
-total. The multiplier's current noise dominates above the filter corner and the core's flicker
-noise below 10 Hz, so the stretch row noise_lf is missed by six to eight times. The transistor row
-spread_mc (σ/mean 0.0052 to 0.0059 over 20 samples) is 1.55 to 1.76% as 3 sigma, within 0.2 percentage points of
-the model's spread. The planted fault with the op-amp's input pair at a tenth of its area fails
-the spread row in the same run.
+The model agrees with the transistors to 0.004 dB, because the blocks are linear about one operating
+point and interact only through vbg and vout, which the Thevenin and Norton forms hold. The budget's
+totals are root sums of squares. The body of the vref_y filter is 16.0 Mohm at tt, 18.4 at slow_cold
+and 13.6 at fast_hot in the model's runs, and it adds less than 0.1 µV to the total. The
+multiplier's current noise dominates above the filter corner and the multiplier's flicker below 10
+Hz, so the stretch row noise_lf is missed by 4.7 to 5.8 times. The transistor row spread_mc (σ/mean
+0.0036 to 0.0043 over 20 samples) is 1.08 to 1.28% as 3 sigma, within 0.15 percentage points of the
+model's spread. The planted fault with the op-amp's input pair at a tenth of its area fails the
+spread row in the same run.
 
 Sequencer logic and flow
 ------------------------
 
-From the same sign-off run. The testbench (logic/tb/dolquietref_seq_tb.sv, Icarus) made 9796
-checks with no failure. It checks byp high while en or pgood is low, the fall of byp on exactly the
-102nd clock edge after the reset is released for HOLD_CYCLES of 100 and of 5, en falling in
-mid-count and rising again, en pulses shorter than a clock period, pgood falling after byp has
-fallen, and the clock stopped before and after byp falls. The reset test starts every case from
+From the same sign-off run. The testbench (logic/tb/dolquietref_seq_tb.sv, Icarus) made 21587
+checks with no failure. It checks byp and clk_req in every case: byp high while en or pgood is low,
+the fall of byp on exactly the 102nd clock edge after the reset is released for HOLD_CYCLES of 100
+and of 5, en falling in mid-count and rising again, en pulses shorter than a clock period, pgood
+falling after byp has fallen, the clock stopped before and after byp falls, en toggled while the
+clock is stopped, and the clock gated by clk_req. The reset test starts every case from
 unknown registers and found no unknown byp in 539 samples each for en low at power-up, en tied to
 the supply and en high before the first clock edge, with pgood low at power-up as the macro makes
 it. With en and pgood both high before the first clock edge, byp stays unknown through the run
 (539 of 539 samples), because no reset event reaches the registers. That case is a listed miss in
 signoff/pending.
 
-The stock flow for sky130hd (flow/run.sh) placed and routed the sequencer (10 registers, 38 cells
-after the clock tree, 577 µm² of cells on a 60 × 60 µm die) with no violation. With the clock at
-10 ns and a 5% derate, the worst slacks are 4.032 ns setup and 0.701 ns hold at ss_n40C_1v60, and
-5.355 ns setup and 0.209 ns hold at ff_n40C_1v95.
+The stock flow for sky130hd (flow/run.sh) placed and routed the sequencer (10 registers, 40 logic
+and clock cells and 30 taps, 582 µm² of cells on a 60 × 60 µm die) with no violation. With the clock
+at 10 ns and a 5% derate, the worst slacks are 3.629 ns setup and 0.705 ns hold at ss_n40C_1v60,
+and 5.212 ns setup and 0.211 ns hold at ff_n40C_1v95.
 
 Faults
 ------
@@ -372,8 +387,8 @@ start-up drives X out of the conveyor's range and rails the chain until X recove
 at slow_cold. Before that change the chain loaded vbg through the bypass, and start_core was
 1.013 ms at slow_cold on the extracted multiplier. The bypass now opens with vbg settled. Before the
 hold counted from pgood, the bypass opened at slow_cold while X was still recovering, vout dipped
-24 mV and settled 2.13 ms after enable (commit 8ed9399). The hold now starts 0.16 ms later there, X
-is back when the bypass opens, and the output settles within 0.53 to 1.15 ms of enable.
+24 mV and settled 2.13 ms after enable (commit 8ed9399). The hold now starts from pgood, X is back
+when the bypass opens, and the output settles within 0.29 to 1.07 ms of enable.
 
 vbg goes below ground for under a microsecond when en rises: to −0.28 V at slow_cold, −0.19 V at
 tt and −0.09 V at fast_hot (benches/outside/startup_probe.sp, ``make cases``, commit ced286b).
@@ -582,8 +597,8 @@ Mismatch at the crossings, the supply current at other corners as a row, tc at t
 and the flicker, body-noise and start-up cases on the extracted multiplier have not been run. The
 benches other than startup have not been run at the crossings since commit 6c6a1b2, and the start-up
 variants (en tied to the supply, en before the supply, the dip) not at all there. The recorded
-cases of ``make cases`` and ``make reenable`` other than the slow ramp predate the power-good. The
-supply current with en low was not simulated. The model runs at the four locked corners only.
+cases of ``make cases`` and ``make reenable`` predate the power-good. The supply current with en low
+was not simulated. The model runs at the four locked corners only.
 
 Mismatch records of the revised multiplier
 ------------------------------------------

@@ -26,63 +26,66 @@ The datasheet is doc/datasheet.rst.
 ## Results
 
 The figures below come from the `signoff run signoff/dolquietref.toml` that `.ci/run` made on a
-clean clone of commit 30a98ac, which ended SIGNOFF OPEN. Transistor figures are from the multiplier
-simulated from its extracted layout and the other blocks from their schematics (transistor
-netlists with junction areas and estimated wire loads). Model figures are from the noise and error
-model, whose parameters are block runs at the same corner. The corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and
-fast_hot_low (ff, 1.62 V, 125 C, low). The worst value is given with its corner.
+clean clone of commit bb91802 on 2026-12-25, which ended SIGNOFF OPEN. Transistor figures are from
+the multiplier simulated from its extracted layout and the other blocks from their schematics
+(transistor netlists with junction areas and estimated wire loads). Model figures are from the
+noise and error model, whose parameters are block runs at the same corner. The corners are tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V,
+125 C, low) and fast_hot_low (ff, 1.62 V, 125 C, low). The worst value is given with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| noise, 10 Hz to 100 kHz | at most 80 uV | 56.7 uV | fast_hot | met, multiplier extracted |
-| shift, bypass closed to filter active | at most 3 mV | 0.88 mV | fast_hot_low | met |
-| tc, box method, 1.8 V | at most 60 ppm/C | 39.5 ppm/C | fast_hot | met |
-| startup, within 1 mV | at most 3 ms | 1.15 ms | slow_cold | met |
-| psr at 10 kHz | at least 40 dB | 45.7 dB | slow_cold | met |
-| spread, 3 sigma (model) | at most 2% | 1.66% | fast_hot_low | met, model |
-| idd | at most 40 uA | 32.6 uA | tt | met |
-| noise_10k (stretch) | at most 100 nV/rtHz | 86.5 nV/rtHz | fast_hot_low | met |
-| noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | 38.2 uV | fast_hot | missed, stretch, model |
-| vout_typical | 1.188 to 1.212 V | 1.2033 V | tt | met |
-| vout | 1.164 to 1.236 V | 1.1975 V | slow_cold | met |
-| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0059 | fast_hot | met |
+| noise, 10 Hz to 100 kHz | at most 80 uV | 49.4 uV | fast_hot | met, multiplier extracted |
+| shift, bypass closed to filter active | at most 3 mV | 1.35 mV | fast_hot | met |
+| tc, box method, 1.8 V | at most 60 ppm/C | 39.9 ppm/C | fast_hot | met |
+| startup, within 1 mV | at most 3 ms | 1.07 ms | fast_hot | met |
+| psr at 10 kHz | at least 40 dB | 48.7 dB | slow_cold | met |
+| spread, 3 sigma (model) | at most 2% | 1.42% | fast_hot | met, model |
+| idd | at most 40 uA | 35.0 uA | tt | met |
+| noise_10k (stretch) | at most 100 nV/rtHz | 82.5 nV/rtHz | fast_hot_low | met |
+| noise_lf, 0.1 to 10 Hz (stretch, model) | at most 5 uV | 29.2 uV | fast_hot | missed, stretch, model |
+| vout_typical | 1.188 to 1.212 V | 1.2036 V | tt | met |
+| vout | 1.164 to 1.236 V | 1.2036 V | tt | met |
+| spread_mc, sigma/mean of 20 samples | at most 0.00667 | 0.0043 | fast_hot | met |
 | pm_core, filter active | at least 45 deg | 51.0 deg | fast_hot | met |
 | pm_core_bypass | at least 45 deg | 59.2 deg | fast_hot | met |
-| pm_ccii | at least 45 deg | 60.1 deg | fast_hot | met |
-| pm_mult | at least 45 deg | 87.3 deg | slow_cold | met |
+| pm_ccii | at least 45 deg | 59.9 deg | fast_hot | met |
+| pm_mult | at least 45 deg | 87.0 deg | slow_cold | met |
 | filter_peaking | at most 1 dB | 0 dB | all | met |
-| start_bias, within 5% | at most 1 ms | 0.0073 ms | tt | met |
-| start_core, within 1% | at most 1 ms | 0.154 ms | slow_cold | met |
-| model_noise, model against transistors | at most 1.5 dB | 0.003 dB | fast_hot_low | met, model |
-| logic_failures / logic_checks / logic_reset | 0 / at least 1 / 0 | 0 / 9796 / 0 | no corner | met, Icarus |
+| start_bias, within 5% | at most 1 ms | 0.0074 ms | tt | met |
+| start_core, within 1% | at most 1 ms | 0.164 ms | slow_cold | met |
+| model_noise, model against transistors | at most 1.5 dB | 0.004 dB | slow_cold | met, model |
+| logic_failures / logic_checks / logic_reset | 0 / at least 1 / 0 | 0 / 21587 / 0 | no corner | met, Icarus |
 | flow_violations | 0 | 0 | no corner | met, stock flow |
-| flow setup / hold slack, ss_n40C_1v60 | at least 0 ns | 4.032 / 0.701 ns | slow Liberty | met, 5% derate |
-| flow setup / hold slack, ff_n40C_1v95 | at least 0 ns | 5.355 / 0.209 ns | fast Liberty | met, 5% derate |
-| ceq_ratio (own), C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.146 | tt | missed after three attempts |
-| start-up variants (own): en tied to the supply, en before the supply, supply dip | settle at most 3 ms | 1.16 / 1.16 / 0.16 ms | slow_cold | met |
-| byp_cycles (own), pgood rise to byp fall, four start-up benches | 101 to 102.1 | 101.08 to 101.86 | all | met |
-| pgood edges and top at the rise (own) | one rise, no fall (dip: 2 and 1); top at least 1.22 V | as required; 1.2351 V | fast_hot_low | met |
-| branch_min (own), smallest multiplier branch, 20 samples | at least 100 nA | 114.5 nA | slow_cold | met, schematic (signoff/margins.toml) |
-| ceq (own, multiplier alone) | 1.6 to 2.8 nF | 1.905 nF | fast_hot | met, extracted (signoff/capmult.toml) |
+| flow setup / hold slack, ss_n40C_1v60 | at least 0 ns | 3.629 / 0.705 ns | slow Liberty | met, 5% derate |
+| flow setup / hold slack, ff_n40C_1v95 | at least 0 ns | 5.212 / 0.211 ns | fast Liberty | met, 5% derate |
+| ceq_ratio (own), C_eq at 100 kHz over 1 kHz | at least 0.7 | -0.147 | tt | missed after three attempts |
+| start-up variants (own): en tied to the supply, en before the supply, supply dip, 2.5 ms ramp | settle at most 3 ms | 1.08 / 1.08 / 1.05 / 0.78 ms | fast_hot | met |
+| byp_cycles (own), pgood rise to byp fall, five start-up benches | 101 to 102.1 | 101.05 to 101.96 | all | met |
+| pgood edges and top at the rise (own) | one rise, no fall (dip: 2 and 1); top at least 1.22 V | as required; 1.2349 V | fast_hot_low | met |
+| pgood while the core is down in a dip (own) | at most 0.2 V | 0.044 V | tt, dip to 0.5 V | met |
+| pgood_mc (own), pgood over the supply, 30 samples | at least 0.9 | 0.972 | fast_hot_low | met |
+| branch_min (own), smallest multiplier branch, 20 samples | at least 100 nA | 109.3 nA | slow_cold | met, schematic (signoff/margins.toml) |
+| ceq (own, multiplier alone) | 1.6 to 2.8 nF | 1.872 nF | fast_hot | met, extracted (signoff/capmult.toml) |
 
-The model's budget at fast_hot, the noisiest corner, is 50.4 uV of the multiplier's current noise,
-21.6 uV of the core and op-amp, 12.6 uV of the multiplier's voltage noise at X, 6.6 uV of the bias
+The model's budget at fast_hot, the noisiest corner, is 42.0 uV of the multiplier's current noise,
+21.6 uV of the core and op-amp, 12.5 uV of the multiplier's voltage noise at X, 6.6 uV of the bias
 generator, 1.3 uV of the filter resistor and 2.9 uV of the vref_y filter's body, which ngspice
-leaves silent. The spread's 3 sigma terms at fast_hot are 0.62% (op-amp offset), 0.94% (pnp and
-resistor ratios) and 1.11% (multiplier imbalance), with 0.07% of mean shift. The stretch row
-noise_lf is missed by six to eight times. Below the filter corner the chain's flicker current flows
-through R and the core's source, about 90 kohm, so 85% of the power from 0.1 to 10 Hz at tt is the
-flicker of the multiplier's mirrors and pairs (OTA3 31%, OTA1 26%, OTA4 12%, the CCII 10%, OTA2 5%)
-and 14% the core op-amp's, with the pnp and resistors under 1% (`make noise-devices`, schematic).
-From 10 Hz to 100 kHz at fast_hot the multiplier makes 84% of the power.
-The multiplier's own C_eq is 2.11 nF at 1 kHz at tt (2.34 nF slow_cold, 1.90 nF fast_hot) and is
+leaves silent. The spread's 3 sigma terms at fast_hot are 0.55% (op-amp offset), 0.68% (pnp and
+resistor ratios) and 0.97% (multiplier imbalance), with 0.11% of mean shift. The stretch row
+noise_lf is missed by 4.7 to 5.8 times. Below the filter corner the chain's flicker current flows
+through R and the core's source, about 90 kohm. Before the multiplier's imbalance revision, 85% of
+the power from 0.1 to 10 Hz at tt was the flicker of the multiplier's mirrors and pairs (OTA3 31%,
+OTA1 26%, OTA4 12%, the CCII 10%, OTA2 5%) and 14% the core op-amp's, with the pnp and resistors
+under 1%, and from 10 Hz to 100 kHz at fast_hot the multiplier made 84% of the power (`make
+noise-devices`, schematic, not run again since).
+The multiplier's own C_eq is 2.08 nF at 1 kHz at tt (2.29 nF slow_cold, 1.87 nF fast_hot) and is
 negative at 100 kHz, so the gain chain does not hold its gain to 100 kHz (doc/attempts/chain_bandwidth.rst).
-The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS). It
-covers 369,562 um2. A passive stack of nfet gate under cap_mim_m3_1 (about 9.9 fF/um2) would hold
-the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 16% less, with no multiplier noise and no
-imbalance shift, so the multiplier's case rests on the MIM's linearity rather than on area until
-C_hf shrinks.
+The multiplier's layout passes DRC and LVS in `signoff run signoff/capmult.toml` (SIGNOFF PASS in
+the same CI run). It covers 369,562 um2. A passive stack of nfet gate under cap_mim_m3_1 (about
+9.9 fF/um2) would hold the 3.07 nF that vout sees at 1 kHz in about 310,000 um2, 16% less, with no
+multiplier noise and no imbalance shift, so the multiplier's case rests on the MIM's linearity
+rather than on area until C_hf shrinks.
 With mismatch the output step when byp falls is 0.04 to 10.0 mV over 20 samples at each locked
 corner, above 3 mV in 6 or 7 of them, and a 10 mV step is within 1 mV about 0.7 ms after byp falls
 (`make shift-samples` on commit 94a2f52, multiplier extracted; doc/results.rst).
@@ -160,10 +163,11 @@ specification's own words, and signoff/pending lists them while they stand.
 | sequencer started by en | by en and pgood from the core and the supply condition | a power-up with en tied to the supply left the sequencer unknown, and a power-good from the bias alone comes up below the core's supply (the design review, DR22 and DR27; doc/failures/pgood-from-kick.rst) |
 
 The first cut's changes were reviewed (doc/design_review.rst, DR14 to DR29), and so were the later
-revisions of the multiplier, the power-good and the model (DR30 to DR34), and the reference as
-built (DR35 to DR41, DR45 and DR48). The early pgood on a slow ramp (DR31) and the bypass opening
-while X recovers (DR32) are mended by the supply condition and the X hold, and the 2.5 ms ramp is
-now a start-up bench of the sign-off with rows of the project's own.
+revisions of the multiplier, the power-good and the model (DR30 to DR34) and the reference as built
+(DR35 to DR41, DR45 and DR48). DR54 is a later finding on the supply condition. The early pgood on
+a slow ramp (DR31) and the bypass opening while X recovers (DR32) are mended by the supply
+condition and the X hold, and the 2.5 ms ramp is now a start-up bench of the sign-off with rows of
+the project's own.
 
 The sequencer's clock in the start-up benches is an XSPICE digital oscillator gated by clk_req
 through a latch and an AND gate, not a source through a pin impedance. The clock drives only the
@@ -176,7 +180,7 @@ every edge took most of the benches' run time (doc/failures/startup-clock-pin-lo
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and pnp collectors |
-| en | input | high enables the reference; low powers it down and re-arms the start-up circuit |
+| en | input | high enables the reference; low stops the core and re-arms the start-up circuit, but does not power the reference down |
 | byp | input | from dolquietref_seq through a kit buffer; high closes the bypass |
 | trim0, trim1, trim2 | input | static TC trim code, 100 (trim2 high) is the untrimmed state, about 2.6 mV a step |
 | vout | output | filtered 1.2 V, for a 2 pF buffer gate |
@@ -215,18 +219,17 @@ Python 3 with NumPy, gdstk and matplotlib, with the SKY130 kit under `$PDK_ROOT`
 `signoff run` on signoff/capmult.toml (the drawn multiplier alone: DRC, LVS, extraction and its
 C_eq row), signoff/margins.toml (branch currents and device margins on the schematic) and
 signoff/dolquietref.toml (every row of the specification, multiplier extracted), in that order.
-On a clean clone on 8 cores `.ci/run` took 905 s on commit 86884ce, within the 30 minutes that CI
+On a clean clone on 8 cores `.ci/run` took 928 s on commit bb91802, within the 30 minutes that CI
 aims at, and ended SIGNOFF PASS on the multiplier and the margins and SIGNOFF OPEN on the reference
-(58 of 59 rows met, ceq_ratio open). The results table above is still from commit 30a98ac. Its last line is the verdict of `signoff run`
-on the reference. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+(59 of 60 rows met, ceq_ratio open). Its last line is the verdict of `signoff run` on the
+reference. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list of open rows in signoff/pending, which `make check` prints first.
 
 Other targets: `make gmid` builds the gm/ID tables and the pnp's VBE over temperature into
 build/gmid/ from ngspice sweeps, `make logic` compiles the sequencer for d_cosim, `make reenable`
 runs start-up with the supply already up, `make crossings` runs every bench at the corner
 crossings, and `make cases` runs the recorded cases (the pnp flicker exponent, the vref_y filter's
-body noise, the start-up probe, the supply paths at fast_hot_low and a 2.5 ms supply ramp), all
-outside sign-off. Their
+body noise, the start-up probe and the supply paths at fast_hot_low), all outside sign-off. Their
 results are in doc/results.rst.
 
 ## Files
