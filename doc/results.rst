@@ -138,11 +138,13 @@ vdd in the bypass runs of loop_core and shift).
      - 0.979
      - 0.972
 
-The supply current row holds at tt alone. spread_mc stays under 0.00667 at every corner, and the
-row vout holds in every sample. pgood_mc holds pgood above 0.9 of the supply in every one of 30
-mismatch samples at fast_hot and fast_hot_low. In the same CI run ``signoff run
-signoff/margins.toml`` (SIGNOFF PASS, schematic) holds the smallest multiplier branch at 100 nA or
-more in each of 20 mismatch samples at slow_cold: the lowest is 109.3 nA and the highest 145.0 nA.
+The supply current row holds at tt alone. spread_mc stays under 0.00667 at every corner, and the row
+vout holds in every sample. pgood_mc holds pgood above 0.9 of the supply in every one of 30 mismatch
+samples at fast_hot and fast_hot_low. On one core the dc bench took 26 s for the plain run at
+fast_hot and about 5 s a mismatch sample (``signoff sim`` on commit 211a800), against its 30-minute
+limit. In the same CI run ``signoff run signoff/margins.toml`` (SIGNOFF PASS, schematic) holds the
+smallest multiplier branch at 100 nA or more in each of 20 mismatch samples at slow_cold: the lowest
+is 109.3 nA and the highest 145.0 nA.
 
 The multiplier's own configuration, ``signoff run signoff/capmult.toml`` in the same CI run, passed
 DRC, LVS (324 devices and 9 ports), extraction and its C_eq row (2.078 nF at tt, 2.292 nF at
@@ -347,10 +349,11 @@ point and interact only through vbg and vout, which the Thevenin and Norton form
 totals are root sums of squares. The body of the vref_y filter is 16.0 Mohm at tt, 18.4 at slow_cold
 and 13.6 at fast_hot in the model's runs, and it adds less than 0.1 µV to the total. The
 multiplier's current noise dominates above the filter corner and the multiplier's flicker below 10
-Hz, so the stretch row noise_lf is missed by 4.7 to 5.8 times. The transistor row spread_mc (σ/mean
-0.0036 to 0.0043 over 20 samples) is 1.08 to 1.28% as 3 sigma, within 0.15 percentage points of the
-model's spread. The planted fault with the op-amp's input pair at a tenth of its area fails the
-spread row in the same run.
+Hz (``make noise-devices``, schematic, before the multiplier's imbalance revision), so the stretch
+row noise_lf is missed by 4.7 to 5.8 times. The transistor row spread_mc (σ/mean 0.0036 to 0.0043
+over 20 samples) is 1.08 to 1.28% as 3 sigma, within 0.15 percentage points of the model's spread.
+The planted fault with the op-amp's input pair at a tenth of its area fails the spread row in the
+same run.
 
 Sequencer logic and flow
 ------------------------

@@ -133,12 +133,13 @@ op-amp's second stage has held its working level for 7 to 30 µs, through a Schm
 drops it at once when the op-amp rails. pgood also needs the supply condition: a comparator holds a
 res_high_po tap of vdd against top, which the tap reaches at 1.43 V of supply rising and leaves at
 1.37 V falling, and its output must have held for 15 to 45 µs. The comparator's second stage is an
-lvt pull-up against a sink of six comparator units, 150 to 190 nA at 125 C, because with its gate
-at vdd the lvt device still leaks 17 to 34 nA there under mismatch (a probe of the dc bench over
-the 30 samples of the pgood_mc row at fast_hot and fast_hot_low, multiplier extracted). The output stage is a NOR of the
-two, so pgood rises once on a slow ramp and stays low while the supply returns from a dip. The
-sequencer is held in reset while en or pgood is low, so a power-up with en tied to the supply or high before it, and a dip of the supply, each start a
-fresh hold of 100 cycles once the core regulates.
+lvt pull-up against a sink of six comparator units, 150 to 190 nA at 125 C, because with its gate at
+vdd the lvt device still leaks 17 to 34 nA there under mismatch (a probe of the dc bench over the 30
+samples of the pgood_mc row at fast_hot and fast_hot_low, multiplier extracted). The output stage is
+a NOR of the two, so pgood rises once on a slow ramp and stays low while the supply returns from a
+dip. The sequencer is held in reset while en or pgood is low, so a power-up with en tied to the
+supply or high before it, and a dip of the supply, each start a fresh hold of 100 cycles once the
+core regulates.
 
 The noise and error model (model/) adds the blocks' contributions at vout from block runs at each
 corner: the core and bias generator as a Thevenin source at vbg, the filter resistor, and the
