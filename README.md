@@ -92,9 +92,10 @@ corner, above 3 mV in 6 or 7 of them, and a 10 mV step is within 1 mV about 0.7 
 Five planted faults are caught: the core op-amp's inputs swapped (vout), the op-amp's input pair at
 a tenth of its area (spread, through the model), the hold counter one cycle short (logic_failures),
 a pair half drawn on the wrong input in the layout (LVS) and OTA4's inputs swapped in the schematic
-(LVS). The datasheet (doc/datasheet.rst) gives every row as minimum, typical and maximum with its
-curves, doc/results.rst every figure at every corner and crossing, the runs outside sign-off and
-what was not run, and doc/layout.rst the layout.
+(LVS). The datasheet (doc/datasheet.rst) gives every row as minimum, typical and maximum over the
+corners where it was run (a row run at one corner gives its figure alone) with its curves,
+doc/results.rst every figure at every corner and crossing, the runs outside sign-off and what was
+not run, and doc/layout.rst the layout.
 
 ## Design
 
